@@ -1,0 +1,65 @@
+# henbit-bias: set-up, build from source, tests and sign-off of the driver slice.
+#   make          venv, netlists, layout, then signoff run signoff/driver.toml
+#   make test     the same build, pytest, signoff run signoff/driver.toml whole, signoff/pending
+SHELL := /bin/bash
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/driver.toml
+
+.DEFAULT_GOAL := all
+# layout, like venv and signoff, is also a folder here: phony, or make would call it up to date.
+.PHONY: all venv netlists layout test signoff probes
+
+all: venv netlists layout signoff
+
+# The layout's targets are the layout's owner's. A missing layout/layout.mk stops make with its
+# name; only `make venv` and `make probes`, which need no layout, read without it.
+ifneq ($(MAKECMDGOALS),)
+NEEDS_LAYOUT := $(filter-out venv probes,$(MAKECMDGOALS))
+else
+NEEDS_LAYOUT := all
+endif
+ifneq ($(NEEDS_LAYOUT),)
+include layout/layout.mk
+endif
+
+# The stamp makes the install run once, and again when requirements.txt changes.
+venv: venv/.installed
+venv/.installed: requirements.txt
+	$(PYTHON) -m venv venv
+	venv/bin/pip install -r requirements.txt
+	touch $@
+
+# The schematic netlists are hand-written for now (henbit size will generate them): this only
+# checks that every file the benches and signoff read is there, and says so.
+NETLISTS := cells/driver_slice.spice benches/tanks.spice \
+	$(addprefix cells/,$(shell sed -n 's/^\.include[[:space:]]*//p' cells/driver_slice.spice 2>/dev/null))
+netlists:
+	@missing=0; for f in $(NETLISTS); do \
+	  if [ -s "$$f" ]; then echo "netlists: $$f present"; \
+	  else echo "netlists: $$f missing or empty" >&2; missing=1; fi; \
+	done; exit $$missing
+
+# pytest and signoff both run, so that one run shows both; either failing fails the target.
+# signoff/pending is printed whenever signoff ran.
+test: venv netlists layout
+	@status=0; \
+	venv/bin/python -m pytest -q tests || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending || status=1; \
+	exit $$status
+
+signoff:
+	signoff run $(CONFIG)
+
+# The sizing's probes on the schematic at tt (docs/sizing.md): Cgd of M1, the drain and the gate.
+# They print 'name = value'; they judge nothing.
+PROBES := benches/cgd.sp benches/probe_drain.sp benches/probe_gate.sp
+probes:
+	@mkdir -p build; for deck in $(PROBES); do \
+	  echo "--- $$deck"; \
+	  SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) \
+	    ngspice -b $$deck > build/probes.log 2>&1 || { cat build/probes.log; exit 1; }; \
+	  if grep -E '^(Error|ERROR)|rror:' build/probes.log; then exit 1; fi; \
+	  grep -E '^[a-z_0-9]+ *= ' build/probes.log; \
+	done

@@ -1,0 +1,49 @@
+Drain probe: admittance of each drain node at f0, tanks out, load on the taps
+* For the sizing (docs/sizing.md section 6): the drain's capacitance and resistance per side,
+* with the gates at AC ground and 50 ohm on each tap, and l_out = 1 / (w0^2 * C).
+* Run from the project's root: make probes
+.param f0=1.75e9 vdd=3.3 itarget=8e-3 nrep=40 ibq='itarget/(2*nrep)'
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include cells/driver_slice.spice
+
+Vdd vdd 0 {vdd}
+Ib vdd ibias {ibq}
+Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+* DC feed with no AC effect; a differential AC current of 1 A into the drains
+Lop outp vdd 1
+Lon outn vdd 1
+Iop 0 outp dc 0 ac 0.5
+Ion 0 outn dc 0 ac -0.5
+Rlp rfp 0 {rload/2}
+Rln rfn 0 {rload/2}
+.param rload=100
+Cgp inp 0 1u
+Cgn inn 0 1u
+.csparam f0v={f0}
+.csparam itargetv={itarget}
+.csparam ibqv={ibq}
+
+.control
+set num_threads=1
+* Scale ibias once so that the quiescent current is itarget, as benches/sp.sp does
+op
+let ib_trim = ibqv * itargetv / (-(i(Lop) + i(Lon)))
+alterparam ibq = $&ib_trim
+reset
+op
+let iq_ma = -1000*(i(Lop) + i(Lon))
+print iq_ma
+let vcas_v = v(xdut.xio.vcas)
+let vx_v = v(xdut.x1)
+print vcas_v vx_v
+ac lin 1 $&f0v $&f0v
+* Per side: V_side = Vdiff/2 for 0.5 A, so Y_side = 1 / Vdiff
+let y_side = 1 / (v(outp) - v(outn))
+let drain_c_ff = 1e15 * imag(y_side) / (2*pi*$&f0v)
+let drain_r_ohm = 1 / real(y_side)
+let l_out_nh = 1e9 / ((2*pi*$&f0v)^2 * imag(y_side) / (2*pi*$&f0v))
+print drain_c_ff drain_r_ohm l_out_nh
+.endc
+.end

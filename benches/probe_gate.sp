@@ -1,0 +1,53 @@
+Gate probe: admittance of each gate at f0 with the output tank, and the ratios of the stack
+* For the sizing (docs/sizing.md sections 5 and 7): the gate's capacitance and resistance per
+* side, l_in = 1 / (w0^2 * C), the drain's and M1 drain's swing per gate volt, and the share of
+* the drain swing on the cascode gate.
+* Run from the project's root: make probes
+.param f0=1.75e9 vdd=3.3 itarget=8e-3 nrep=40 ibq='itarget/(2*nrep)' q_tank=10 rload=100
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include cells/driver_slice.spice
+.include benches/tanks.spice
+.param rout_tank='2*3.14159265358979*f0*l_out/q_tank'
+
+Vdd vdd 0 {vdd}
+Ib vdd ibias {ibq}
+Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+Lop outp op_r {l_out}
+Rop op_r vdd {rout_tank}
+Lon outn on_r {l_out}
+Ron on_r vdd {rout_tank}
+Rlp rfp 0 {rload/2}
+Rln rfn 0 {rload/2}
+* Differential gate drive, 1 V across the pair
+Vgp gp 0 dc 0 ac 0.5
+Vgn gn 0 dc 0 ac -0.5
+Cgp gp inp 1u
+Cgn gn inn 1u
+.csparam f0v={f0}
+.csparam itargetv={itarget}
+.csparam ibqv={ibq}
+
+.control
+set num_threads=1
+* Scale ibias once so that the quiescent current is itarget, as benches/sp.sp does
+op
+let ib_trim = ibqv * itargetv / (-(i(Lop) + i(Lon)))
+alterparam ibq = $&ib_trim
+reset
+op
+let iq_ma = -1000*(i(Lop) + i(Lon))
+print iq_ma
+ac lin 1 $&f0v $&f0v
+let y_side = -i(Vgp) / 0.5
+let gate_c_ff = 1e15 * imag(y_side) / (2*pi*$&f0v)
+let gate_r_ohm = 1 / real(y_side)
+let l_in_nh = 1e9 / ((2*pi*$&f0v) * imag(y_side))
+let drain_per_gate = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let m1_drain_per_gate = mag((v(xdut.x1) - v(xdut.x2)) / (v(inp) - v(inn)))
+let cascode_gate_share = mag((v(xdut.c1) - v(xdut.c2)) / (v(outp) - v(outn)))
+print gate_c_ff gate_r_ohm l_in_nh
+print drain_per_gate m1_drain_per_gate cascode_gate_share
+.endc
+.end

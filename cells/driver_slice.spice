@@ -1,0 +1,9 @@
+* driver_slice: the top cell. Hand-written; it only connects the subcells.
+.include drv_core.spice
+.include drv_io.spice
+.include replica.spice
+.subckt driver_slice vdd vss inp inn outp outn rfp rfn ibias
+Xcore outp outn inp inn x1 x2 c1 c2 vss drv_core
+Xio outp outn rfp rfn inp inn ibias c1 c2 vdd vss drv_io
+Xrep ibias vss replica
+.ends driver_slice

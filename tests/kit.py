@@ -1,0 +1,54 @@
+"""Runs a deck in ngspice with the kit's models, as signoff's header gives them, for the tests."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+CORNERS = {  # process, res, cap, temp, vdd: the specification's three corners
+    "tt": ("tt", "typ", "typ", 27, 3.3),
+    "ss_hot": ("ss", "wcs", "wcs", 125, 3.135),
+    "ff_cold": ("ff", "bcs", "bcs", -40, 3.465),
+}
+
+
+def model_lines(corner):
+    process, res, cap, temp, vdd = CORNERS[corner]
+    return [f".lib {MODELS}/cornerMOShv.lib mos_{process}", f".lib {MODELS}/cornerRES.lib res_{res}",
+            f".lib {MODELS}/cornerCAP.lib cap_{cap}", f".temp {temp}"]
+
+
+def run_ngspice(deck_text, folder, timeout_s=300):
+    """Write DECK_TEXT to FOLDER/deck.sp, run ngspice there with the kit's start-up file, return (exit, log)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck_text)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                          timeout=timeout_s)
+    return done.returncode, done.stdout + done.stderr
+
+
+def bench_deck(bench, corner, root=ROOT, cells=ROOT / "cells/driver_slice.spice", extra=()):
+    """A bench deck as signoff builds it: title, models, cells, the bench's body, the corner's vdd, .end."""
+    process, res, cap, temp, vdd = CORNERS[corner]
+    lines = (root / "benches" / bench).read_text().replace("$ROOT", str(root)).split("\n")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], *model_lines(corner), f".include {cells}", *body, f".param vdd={vdd}",
+                      *extra, ".end", ""])
+
+
+def values(log):
+    """The 'name = number' lines of a log, as a dict of floats."""
+    found = {}
+    for line in log.split("\n"):
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().isidentifier():
+            try:
+                found[words[0].strip().lower()] = float(words[1].split()[0].split(",")[0])
+            except (ValueError, IndexError):
+                pass
+    return found

@@ -1,0 +1,69 @@
+"""cells/sizes.tcl and the hand-written netlists in cells/ carry the same sizes."""
+import re
+
+import pytest
+
+import kit
+
+
+def read_sizes():
+    text = (kit.ROOT / "cells/sizes.tcl").read_text()
+    return {name: float(value) for name, value in re.findall(r"(?m)^set (\w+) (\S+)\s*$", text)}
+
+
+def read_instances():
+    """{instance name: {parameter: value in um or a count}} of every cell netlist."""
+    found = {}
+    for path in sorted((kit.ROOT / "cells").glob("*.spice")):
+        for line in path.read_text().split("\n"):
+            if line[:1].upper() == "X":
+                params = dict(re.findall(r"(\w+)=(\S+)", line))
+                found[line.split()[0].upper()] = {key: float(value.rstrip("u")) for key, value in params.items()}
+    return found
+
+
+SIZES = read_sizes()
+INSTANCES = read_instances()
+
+MOS = [("XM1", "m1"), ("XM2", "m1"), ("XM3", "m3"), ("XM4", "m3")]
+SQUARES = [("XCN1", "cn"), ("XCN2", "cn"), ("XC11", "c1"), ("XC12", "c1"), ("XC21", "c2"), ("XC22", "c2"),
+           ("XCB1", "cb"), ("XCB2", "cb")]
+RESISTORS = [("XRB1", "rb"), ("XRB2", "rb"), ("XRT1", "rt"), ("XRT2", "rt"), ("XRDT", "rdt"), ("XRDB", "rdb"),
+             ("XRC1", "rc"), ("XRC2", "rc")]
+
+
+@pytest.mark.parametrize("name, key", MOS)
+def test_transistors(name, key):
+    device = INSTANCES[name]
+    assert device["ng"] == SIZES[f"{key}_nf"]
+    assert device["w"] == pytest.approx(SIZES[f"{key}_wf"] * SIZES[f"{key}_nf"])
+    assert device["l"] == pytest.approx(SIZES[f"{key}_l"])
+
+
+def test_cascodes_at_rated_length():
+    assert SIZES["m3_l"] >= 0.6
+
+
+def test_replica_is_one_finger_of_m1():
+    replica = INSTANCES["XMR"]
+    assert replica["w"] / replica["ng"] == pytest.approx(SIZES["m1_wf"])
+    assert replica["l"] == pytest.approx(SIZES["m1_l"])
+    assert replica["ng"] == SIZES["rep_nf"]
+
+
+@pytest.mark.parametrize("name, key", SQUARES)
+def test_capacitors(name, key):
+    assert INSTANCES[name]["w"] == pytest.approx(SIZES[f"{key}_side"])
+    assert INSTANCES[name]["l"] == pytest.approx(SIZES[f"{key}_side"])
+
+
+@pytest.mark.parametrize("name, key", RESISTORS)
+def test_resistors(name, key):
+    assert INSTANCES[name]["w"] == pytest.approx(SIZES[f"{key}_w"])
+    assert INSTANCES[name]["l"] == pytest.approx(SIZES[f"{key}_l"])
+
+
+def test_every_instance_is_sized_here():
+    named = {name for name, _ in MOS + SQUARES + RESISTORS} | {"XMR"}
+    devices = {name for name, params in INSTANCES.items() if params}
+    assert devices == named

@@ -1,0 +1,82 @@
+"""The S-parameter deck, run on the schematic at tt: the files it writes, the input tank only in
+the gain run, the tank file as a hard dependency."""
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+import kit
+
+TOUCHSTONES = ["sp_gain.s2p", "sp_dm.s2p", "sp_dm_f0.s2p", "sp_cm.s2p", "sp_cm_f0.s2p"]
+F0 = 1.75e9
+
+
+def read_s2p(path):
+    """(frequencies, S as n x 2 x 2, reference impedance) of an ngspice wrs2p file."""
+    z0, rows = None, []
+    for line in path.read_text().split("\n"):
+        if line.startswith("#"):
+            z0 = float(line.split()[-1])
+        elif line.strip() and not line.startswith("!"):
+            rows.append([float(word) for word in line.split()])
+    data = np.array(rows)
+    s = np.empty((len(data), 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 0] = data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+    s[:, 0, 1], s[:, 1, 1] = data[:, 5] + 1j * data[:, 6], data[:, 7] + 1j * data[:, 8]
+    return data[:, 0], s, z0
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sp_tt")
+    code, log = kit.run_ngspice(kit.bench_deck("sp.sp", "tt"), folder)
+    assert code == 0 and "rror" not in log, log[-2000:]
+    return folder, log
+
+
+def test_deck_writes_every_touchstone(tt_run):
+    folder, _ = tt_run
+    for name in TOUCHSTONES:
+        f, s, _ = read_s2p(folder / name)
+        assert len(f) >= 1 and np.all(np.isfinite(s)), name
+    f, _, _ = read_s2p(folder / "sp_dm.s2p")
+    assert f[0] == pytest.approx(1e8) and f[-1] == pytest.approx(1e10) and len(f) == 101
+
+
+def test_port_impedances(tt_run):
+    folder, _ = tt_run
+    assert read_s2p(folder / "sp_dm.s2p")[2] == 100
+    assert read_s2p(folder / "sp_cm.s2p")[2] == 25
+
+
+def input_admittance(s, z0):
+    """Y11 of a two-port from its S at one frequency, in siemens."""
+    y = np.linalg.inv(np.eye(2) + s) @ (np.eye(2) - s) / z0
+    return y[0, 0]
+
+
+def test_stability_runs_have_no_input_tank(tt_run):
+    """With the tank the input is near resonance at f0; without it the gates are a capacitance."""
+    folder, _ = tt_run
+    _, s_gain, z0 = read_s2p(folder / "sp_gain.s2p")
+    _, s_dm, _ = read_s2p(folder / "sp_dm_f0.s2p")
+    c_with = input_admittance(s_gain[0], z0).imag / (2 * math.pi * F0)
+    c_without = input_admittance(s_dm[0], z0).imag / (2 * math.pi * F0)
+    # Differential input capacitance: half the 0.70 pF a side of docs/sizing.md section 7.
+    assert 0.25e-12 < c_without < 0.5e-12
+    assert abs(c_with) < 0.1 * c_without
+
+
+def test_quiescent_current(tt_run):
+    _, log = tt_run
+    assert kit.values(log)["iq_ma"] == pytest.approx(8.0, abs=0.2)
+
+
+def test_missing_tank_file_is_an_error(tmp_path):
+    """The tanks follow the sizing: without benches/tanks.spice the deck must not run on defaults."""
+    (tmp_path / "root/benches").mkdir(parents=True)
+    shutil.copy(kit.ROOT / "benches/sp.sp", tmp_path / "root/benches/sp.sp")
+    code, log = kit.run_ngspice(kit.bench_deck("sp.sp", "tt", root=tmp_path / "root"), tmp_path / "run")
+    assert code != 0
+    assert "Could not find include file" in log and "tanks.spice" in log
