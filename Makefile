@@ -52,14 +52,24 @@ test: venv netlists layout
 signoff:
 	signoff run $(CONFIG)
 
-# The sizing's probes on the schematic at tt (docs/sizing.md): Cgd of M1, the drain and the gate.
-# They print 'name = value'; they judge nothing.
-PROBES := benches/cgd.sp benches/probe_drain.sp benches/probe_gate.sp
+# The sizing's probes on the schematic (docs/sizing.md), at one corner: make probes CORNER=ss_hot VS=0.3.
+# Each prints 'name = value' and judges nothing. The corner's models, temperature and vdd replace
+# the decks' own tt lines in a copy under build/probes/.
+PROBES := benches/cgd.sp benches/probe_drain.sp benches/probe_gate.sp benches/probe_swing.sp
+CORNER ?= tt
+VS ?= 0.2
+corner_tt := mos_tt res_typ cap_typ 27 3.3
+corner_ss_hot := mos_ss res_wcs cap_wcs 125 3.135
+corner_ff_cold := mos_ff res_bcs cap_bcs -40 3.465
+corner = $(word $(1),$(or $(corner_$(CORNER)),$(error CORNER=$(CORNER) is not one of tt ss_hot ff_cold)))
 probes:
-	@mkdir -p build; for deck in $(PROBES); do \
-	  echo "--- $$deck"; \
+	@mkdir -p build/probes; for deck in $(PROBES); do \
+	  copy=build/probes/$$(basename $$deck); \
+	  sed -e 's/ mos_tt$$/ $(call corner,1)/; s/ res_typ$$/ $(call corner,2)/; s/ cap_typ$$/ $(call corner,3)/' \
+	      -e 's/^\.end$$/.temp $(call corner,4)\n.param vdd=$(call corner,5) vs=$(VS)\n.end/' $$deck > $$copy; \
+	  echo "--- $$deck at $(CORNER)"; \
 	  SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) \
-	    ngspice -b $$deck > build/probes.log 2>&1 || { cat build/probes.log; exit 1; }; \
-	  if grep -E '^(Error|ERROR)|rror:' build/probes.log; then exit 1; fi; \
-	  grep -E '^[a-z_0-9]+ *= ' build/probes.log; \
+	    ngspice -b $$copy > $$copy.log 2>&1 || { cat $$copy.log; exit 1; }; \
+	  if grep -E '^(Error|ERROR)|rror:' $$copy.log; then exit 1; fi; \
+	  grep -E '^[a-z_0-9]+ *= ' $$copy.log; \
 	done

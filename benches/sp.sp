@@ -10,16 +10,13 @@ S-parameter bench of driver_slice: gain at f0, K and mu differential and common 
 * Replica ratio: M1 has 40 fingers, the replica one, so each side carries about 40 times ibias.
 * The control block scales ibias once so that the quiescent current is itarget, as the
 * start-up trim does in silicon (architecture section 3).
-.param nrep=40 ibq='itarget/(2*nrep)'
-* Mode of the ports: dm 1 differential, 0 common mode; tank_in 1 with the input tank.
-.param dm=1 tank_in=1
-.param ga='dm ? 0.5 : 1' gb='dm ? -0.5 : 1' zport='dm ? rload : rload/4'
-.param rin_tank='tank_in ? 2*3.14159265358979*f0*l_in/q_tank : 1e12'
+.param nrep=40
+.param rin_tank='2*3.14159265358979*f0*l_in/q_tank'
 .param rout_tank='2*3.14159265358979*f0*l_out/q_tank'
 .include $ROOT/benches/tanks.spice
 
 Vdd vdd 0 {vdd}
-Ib vdd ibias {ibq}
+Ib vdd ibias {itarget/(2*nrep)}
 
 Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
 
@@ -29,12 +26,13 @@ Rop op_r vdd {rout_tank}
 Lon outn on_r {l_out}
 Ron on_r vdd {rout_tank}
 
-* Input port: ideal balun, DC blocks, input tank to ground at the port side
-V1 p1 0 dc 0 ac 1 portnum 1 z0={zport}
-E1a a1 0 p1 0 {ga}
-E1b b1 0 p1 0 {gb}
-F1a p1 0 E1a {-ga}
-F1b p1 0 E1b {-gb}
+* Input port: ideal 1:1 balun (differential as written; the control block turns it to common
+* mode), DC blocks, and the input tank to ground on the port side
+V1 p1 0 dc 0 ac 1 portnum 1 z0={rload}
+E1a a1 0 p1 0 0.5
+E1b b1 0 p1 0 -0.5
+F1a p1 0 E1a -0.5
+F1b p1 0 E1b 0.5
 Cb1a a1 inp 10n
 Cb1b b1 inn 10n
 Lia a1 ia_r {l_in}
@@ -42,48 +40,76 @@ Ria ia_r 0 {rin_tank}
 Lib b1 ib_r {l_in}
 Rib ib_r 0 {rin_tank}
 
-* Output port: ideal balun on rfp/rfn, which the tap capacitors isolate from DC
-V2 p2 0 dc 0 ac 0 portnum 2 z0={zport}
-E2a rfp 0 p2 0 {ga}
-E2b rfn 0 p2 0 {gb}
-F2a p2 0 E2a {-ga}
-F2b p2 0 E2b {-gb}
+* Output port: ideal 1:1 balun on rfp/rfn, which the tap capacitors isolate from the drains' DC
+V2 p2 0 dc 0 ac 0 portnum 2 z0={rload}
+E2a rfp 0 p2 0 0.5
+E2b rfn 0 p2 0 -0.5
+F2a p2 0 E2a -0.5
+F2b p2 0 E2b 0.5
 
 .csparam f0v={f0}
 .csparam itargetv={itarget}
-.csparam ibqv={ibq}
+.csparam rdm={rload}
+.csparam rcm={rload/4}
+
+* The operating point of the extracted slice needs gmin stepping, which once landed on a false
+* solution (1.8 A from vdd, vcas at -1.9e17 V) after an element changed. A 1 Tohm shunt on every
+* node steadies it (3 pA at 3.3 V), elements change by alter rather than alterparam and reset,
+* and each run checks the quiescent current again and stops with an error where it moved.
+.option rshunt=1e12
 
 .control
 set num_threads=1
 * Quiescent current: the sum through both tank inductors, with no RF drive
 op
-let ib_trim = ibqv * itargetv / (-(i(Lop) + i(Lon)))
-alterparam ibq = $&ib_trim
-reset
+let ib_trim = itargetv / (2 * nrep_v) * itargetv / (-(i(Lop) + i(Lon)))
+alter Ib dc = $&ib_trim
 op
 let iq_ma = -1000*(i(Lop) + i(Lon))
 print iq_ma
+set iq_ref = $&iq_ma
 * Gain: differential, input tank in, at f0
 sp lin 1 $&f0v $&f0v
-let Rbase = 100
+let Rbase = rdm
 wrs2p sp_gain.s2p
-* K and mu: differential, no input tank
-alterparam tank_in=0
-reset
+* K and mu: differential, no input tank (its loss is the predriver's, not the slice's)
+alter Ria = 1e12
+alter Rib = 1e12
+op
+let iq_now = -1000*(i(Lop) + i(Lon))
+if abs(iq_now - $iq_ref) > 0.01 * $iq_ref
+  echo "Error: the operating point moved after the input tank was taken out"
+  quit 1
+end
 sp dec 50 1e8 1e10
-let Rbase = 100
+let Rbase = rdm
 wrs2p sp_dm.s2p
 sp lin 1 $&f0v $&f0v
-let Rbase = 100
+let Rbase = rdm
 wrs2p sp_dm_f0.s2p
-* Common mode, no input tank
-alterparam dm=0
-reset
+* Common mode, no input tank: both sides driven alike, mixed-mode port impedance rload/4
+alter E1a gain = 1
+alter E1b gain = 1
+alter F1a gain = -1
+alter F1b gain = -1
+alter E2a gain = 1
+alter E2b gain = 1
+alter F2a gain = -1
+alter F2b gain = -1
+alter V1 z0 = $&rcm
+alter V2 z0 = $&rcm
+op
+let iq_now = -1000*(i(Lop) + i(Lon))
+if abs(iq_now - $iq_ref) > 0.01 * $iq_ref
+  echo "Error: the operating point moved after the ports turned to common mode"
+  quit 1
+end
 sp dec 50 1e8 1e10
-let Rbase = 25
+let Rbase = rcm
 wrs2p sp_cm.s2p
 sp lin 1 $&f0v $&f0v
-let Rbase = 25
+let Rbase = rcm
 wrs2p sp_cm_f0.s2p
 .endc
+.csparam nrep_v={nrep}
 .end

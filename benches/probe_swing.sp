@@ -1,0 +1,69 @@
+Swing probe: output power and peak device voltages at one drive, one transient
+* A first look at device stress and compression before the pwr bench exists (design review DR-3).
+* It is not the pwr bench: one drive level per run, no 1 dB search, no Fourier; it judges nothing.
+* vs is the open-circuit amplitude of each 50 ohm source half, in V.
+* Run from the project's root: make probes CORNER=ff_cold
+.param f0=1.75e9 vdd=3.3 itarget=8e-3 nrep=40 ibq='itarget/(2*nrep)' q_tank=10 rload=100 vs=0.2
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include cells/driver_slice.spice
+.include benches/tanks.spice
+.param rout_tank='2*3.14159265358979*f0*l_out/q_tank' rin_tank='2*3.14159265358979*f0*l_in/q_tank'
+
+Vdd vdd 0 {vdd}
+Ib vdd ibias {ibq}
+Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+Lop outp op_r {l_out}
+Rop op_r vdd {rout_tank}
+Lon outn on_r {l_out}
+Ron on_r vdd {rout_tank}
+Rlp rfp 0 {rload/2}
+Rln rfn 0 {rload/2}
+* Source halves in antiphase, 50 ohm each, with the input tank and DC blocks of the sp bench
+Vsp sp 0 dc 0 sin(0 {vs} {f0})
+Vsn sn 0 dc 0 sin(0 {-vs} {f0})
+Rsp sp ap {rload/2}
+Rsn sn an {rload/2}
+Lia ap ia_r {l_in}
+Ria ia_r 0 {rin_tank}
+Lib an ib_r {l_in}
+Rib ib_r 0 {rin_tank}
+Cbp ap inp 10n
+Cbn an inn 10n
+.csparam itargetv={itarget}
+.csparam ibqv={ibq}
+.csparam f0v={f0}
+.save v(rfp) v(rfn) v(outp) v(xdut.x1) v(xdut.c1) v(inp) i(Lop) i(Lon)
+
+.control
+set num_threads=1
+op
+let ib_trim = ibqv * itargetv / (-(i(Lop) + i(Lon)))
+alterparam ibq = $&ib_trim
+reset
+* 24 cycles to settle, 8 measured
+let t_end = 32 / f0v
+let t_from = 24 / f0v
+let t_step = 1 / (f0v * 100)
+set tend = $&t_end
+set tfrom = $&t_from
+tran $&t_step $tend
+let vo = v(rfp) - v(rfn)
+meas tran vo_rms rms vo from=$tfrom to=$tend
+let pout_dbm = 10 * log10(vo_rms^2 / rload_v / 1e-3)
+let vds3 = v(outp) - v(xdut.x1)
+let vdg3 = v(outp) - v(xdut.c1)
+let vgs3 = v(xdut.c1) - v(xdut.x1)
+let vdg1 = v(xdut.x1) - v(inp)
+meas tran vds3_max max vds3 from=$tfrom to=$tend
+meas tran vdg3_max max vdg3 from=$tfrom to=$tend
+meas tran vgs3_max max vgs3 from=$tfrom to=$tend
+meas tran vds1_max max v(xdut.x1) from=$tfrom to=$tend
+meas tran vdg1_max max vdg1 from=$tfrom to=$tend
+meas tran drain_max max v(outp) from=$tfrom to=$tend
+meas tran drain_min min v(outp) from=$tfrom to=$tend
+print pout_dbm
+.endc
+.csparam rload_v={rload}
+.end

@@ -1,0 +1,196 @@
+# driver_slice: the top cell. Places drv_core, drv_io and replica, wires them, labels the
+# ports on metal and writes build/gds/driver_slice.gds. Run from the repository root through
+# layout/layout.mk; Magic's own files go to build/magic.
+#
+# Floor plan, bottom to top, mirrored about x = 0:
+#   Rb1 | Rb2                     (gate bias resistors, bias ends on the axis)
+#   guard ring with the vss bus on its bottom side
+#   M1 |     MR     | M2          (gm row; replica between the pair)
+#   M3 |  CN2  CN1  | M4          (cascode row; C_N over the ends of the x plates)
+#   outp bus        outn bus      (Metal2 + Metal3, 3 um)
+#   Rt C2 C1 | C1' C2' Rt'      (first cap row; taps below the C1-C2 gaps, Rt beside C2)
+#   Cb      | Cb'                 (second cap row; Cb and C2 one vss sheet; bias rows under Cb)
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+# SIZES names another sizes file, to try a layout on sizes not yet in cells/sizes.tcl.
+if {[info exists ::env(SIZES)]} {
+    source $::env(SIZES)
+} else {
+    source $root/cells/sizes.tcl
+}
+source $here/common.tcl
+source $here/replica.tcl
+source $here/drv_core.tcl
+source $here/drv_io.tcl
+
+# Stops the build with the reason, rather than drawing a slice that fails later.
+proc require_fit {ok what} {
+    if {!$ok} {
+        error "driver_slice: $what; the floor plan needs a change for these sizes"
+    }
+}
+
+# The nmos block: every position follows from the drawn devices; clearances are the only numbers.
+proc plan_block {} {
+    global fp
+    set fp(ring_clear) 1.2
+    set fp(row_gap) 0.8
+    set fp(bus_vss_bot) -0.6
+    set fp(bus_vss_top) 0.9
+    # Axis column: as wide as the two C_N side by side.
+    set fp(cc) [expr {0.3 + $fp(pcn) + 0.6}]
+    set wmax [expr {max($fp(w1), $fp(w3))}]
+    set fp(xs) [expr {$fp(cc) + $wmax}]
+    set fp(y1c) [expr {$fp(ring_clear) + $fp(h1)}]
+    set fp(y3c) [expr {$fp(y1c) + $fp(h1) + $fp(row_gap) + $fp(h3)}]
+    set fp(yt) [expr {$fp(y3c) + $fp(h3) + $fp(ring_clear)}]
+    set fp(XA) [expr {$fp(xs) + $wmax + $fp(ring_clear)}]
+    set fp(x_gi) [expr {$fp(xs) - $fp(w1) - 0.55}]
+    set fp(x_go) [expr {$fp(xs) + $fp(w1) + 0.55}]
+    set fp(x_cs) [expr {$fp(xs) + $fp(w3) + 0.55}]
+    set fp(y_s1) [expr {$fp(y1c) - 1.0}]
+    set fp(y_ib) [expr {$fp(y1c) + 2.5}]
+    require_fit [expr {$fp(wr) + 0.6 < $fp(x_gi) - 0.5}] "the replica does not fit between M1 and M2"
+    # C_N's bottom-plate stack lands on the x plate; the two top-plate runs below the caps
+    # need TopMetal1's 1.64 um width and 1.64 um space.
+    set fp(y_cnv) [expr {max($fp(y1c) + $fp(h1) + $fp(row_gap) / 2.0 + 0.2, $fp(y_s1) + 5.5)}]
+    set fp(y_cnb) [expr {$fp(y_cnv) - 0.7}]
+    set fp(y_p) [expr {$fp(y_cnb) - 1.5}]
+    set fp(x_cnv) [expr {0.3 + $fp(pcn) - 0.6}]
+    require_fit [expr {$fp(y_cnv) + 0.4 <= $fp(y3c) - $fp(stub_in3)}] "C_N's stack misses the x plate"
+    # Rb under the guard ring, bias ends on the axis.
+    set fp(y_rb) [expr {$fp(bus_vss_bot) - 1.6}]
+    set fp(x_rb) [expr {0.6 + $fp(half_dev_rb)}]
+}
+
+# Output buses and the two cap rows above the block.
+proc plan_caps {} {
+    global fp
+    set fp(bus_y0) [expr {$fp(yt) + 0.8}]
+    set fp(bus_y1) [expr {$fp(bus_y0) + 3.0}]
+    set fp(y_r1) [expr {$fp(bus_y1) + 1.0}]
+    set fp(x_c2) [expr {0.6 + $fp(p1) + 0.6 + $fp(p2) / 2.0}]
+    set fp(x_rf) [expr {0.6 + $fp(p1) + 0.3}]
+    set fp(y_rf) [expr {$fp(y_r1) - 1.8}]
+    set fp(x_rt) [expr {$fp(x_c2) + $fp(p2) / 2.0 + 1.62}]
+    set fp(y_rt) [expr {$fp(y_r1) + $fp(p2) / 2.0}]
+    require_fit [expr {$fp(half_dev_rt) < $fp(p2) / 2.0}] "Rt is longer than C2"
+    # Between the rows, room for a vss strip 0.6 um clear of C1's plate (the tap).
+    set fp(y_r2) [expr {$fp(y_r1) + max($fp(p1) + 1.6, $fp(p2) + 1.0)}]
+    set fp(x_xc) [expr {max(0.6 + $fp(p1) / 2.0, $fp(xs) - $fp(d3) + 2.3)}]
+    require_fit [expr {$fp(x_xc) + 2.0 <= min(0.6 + $fp(p1) - 0.8, $fp(xs) + $fp(d3) - 0.3)}] \
+        "C1 does not reach over the output bus"
+    set fp(x_cl) [expr {0.6 + $fp(pb) + 0.6 + 0.82}]
+}
+
+# Bias rows under Cb: Rc1|Rc2, Rdt, Rdb.
+proc plan_bias_rows {} {
+    global fp
+    set fp(y_rr1) [expr {$fp(y_r2) + 1.5}]
+    set fp(y_rr2) [expr {$fp(y_rr1) + 2.5}]
+    set fp(y_rr3) [expr {$fp(y_rr2) + 2.5}]
+    set fp(x_rc) [expr {1.0 + $fp(half_dev_rc)}]
+    set fp(X) [expr {max($fp(XA) + 0.4, $fp(x_rt) + 1.0, $fp(x_cl) + 1.0, $fp(x_cs) + 0.8, \
+        $fp(half_dev_rdb) + 0.6, 2 * $fp(half_dev_rc) + 1.6, $fp(x_rb) + $fp(half_dev_rb) + 0.5)}]
+    require_fit [expr {$fp(x_cl) + 1.2 < $fp(x_cs)}] "Cb's landing meets the c1/c2 runs"
+    require_fit [expr {$fp(y_rr3) + 1.0 < $fp(y_r2) + $fp(pb)}] "the bias rows stick out above Cb"
+}
+
+proc plan_slice {} {
+    plan_block
+    plan_caps
+    plan_bias_rows
+}
+
+# C1's top plate down onto the Metal3 half of the output bus: a 4 um wide stack, the path of
+# the RF output current.
+proc wire_outputs {s} {
+    global fp
+    set xc [expr {$s * $fp(x_xc)}]
+    set ym [expr {($fp(bus_y0) + $fp(bus_y1)) / 2.0}]
+    paint_via_stack 3 6 [expr {$xc - 2.0}] [expr {$ym - 0.9}] [expr {$xc + 2.0}] [expr {$ym + 0.9}]
+    paint_rect m6 [expr {$xc - 2.0}] $ym [expr {$xc + 2.0}] [expr {$fp(y_r1) + 1.6}]
+}
+
+# Rb's gate end up the outside of M1 to its outer gate tap, crossing the vss bus on Metal3.
+proc wire_gate_bias {s} {
+    global fp
+    set xg [expr {$s * $fp(x_go)}]
+    set rb_out [expr {$s * ($fp(x_rb) + [measure_res_end $::rb_l])}]
+    paint_wire m2 0.4 $rb_out $fp(y_rb) $xg $fp(y_rb)
+    paint_via_at 2 3 $xg $fp(y_rb) 0.6
+    paint_wire m3 0.6 $xg $fp(y_rb) $xg $fp(y1c)
+}
+
+# c1/c2 from M3's gate tap up beside the guard ring, past the bus, to Cb's landing and Rc.
+proc wire_cascode_gates {s} {
+    global fp
+    set xcs [expr {$s * $fp(x_cs)}]
+    paint_wire m3 0.6 $xcs $fp(y3c) $xcs $fp(y_rr1)
+    paint_wire m3 0.6 $xcs $fp(y_rr1) [expr {$s * $fp(x_cl)}] $fp(y_rr1)
+    set rc_out [expr {$s * ($fp(x_rc) + [measure_res_end $::rc_l])}]
+    paint_wire m2 0.4 $rc_out $fp(y_rr1) $xcs $fp(y_rr1)
+    paint_via_at 2 3 $xcs $fp(y_rr1) 0.6
+}
+
+# ibias from the replica's drains straight down the axis to the Rb pair; the vss spine runs
+# beside it on Metal4 from the bus through the guard ring's top side to the vss sheet.
+proc wire_axis {} {
+    global fp
+    paint_wire m3 0.6 0 $fp(y_rb) 0 [expr {$fp(y1c) + $fp(stub_in_r) + 0.6}]
+    paint_via_at 2 3 0 $fp(y_rb) 0.6
+    paint_rect m4 -0.5 -0.5 0.5 [expr {$fp(y_r2) + 1.0}]
+    paint_rect m4 -0.5 -0.25 2.0 0.55
+    paint_via_at 2 4 1.6 0.15 0.8
+    paint_rect m1 -0.5 [expr {$fp(yt) - 0.4}] 0.5 [expr {$fp(yt) + 0.4}]
+    paint_via_at 1 4 0 $fp(yt) 0.8
+    paint_via_at 4 5 0 [expr {$fp(y_r2) + 0.6}] 0.8
+}
+
+proc wire_slice {} {
+    foreach s {-1 1} {
+        wire_outputs $s
+        wire_gate_bias $s
+        wire_cascode_gates $s
+    }
+    wire_axis
+}
+
+proc label_slice {} {
+    global fp
+    set ym [expr {($fp(bus_y0) + $fp(bus_y1)) / 2.0}]
+    label_port vdd m3 [expr {-$fp(X) + 0.6}] $fp(y_rr2) 1
+    label_port vss m2 [expr {-$fp(XA) + 1.0}] 0.15 2
+    label_port inp m3 [expr {-$fp(x_go)}] $fp(y1c) 3
+    label_port inn m3 $fp(x_go) $fp(y1c) 4
+    label_port outp m2 [expr {-$fp(xs)}] $ym 5
+    label_port outn m2 $fp(xs) $ym 6
+    label_port rfp m5 [expr {-$fp(x_rf)}] $fp(y_rf) 7
+    label_port rfn m5 $fp(x_rf) $fp(y_rf) 8
+    label_port ibias m2 -0.3 $fp(y_rb) 9
+}
+
+proc build_driver_slice {} {
+    global fp root
+    draw_core_devices
+    draw_replica_devices
+    draw_io_devices
+    plan_slice
+    build_replica
+    build_drv_core
+    build_drv_io
+    start_cell driver_slice
+    foreach cell {drv_core replica drv_io} {
+        place_cell $cell 0 0
+    }
+    wire_slice
+    label_slice
+    select top cell
+    puts "driver_slice bounding box: [box values] um"
+    file mkdir $root/build/gds
+    gds write $root/build/gds/driver_slice.gds
+}
+
+build_driver_slice
+quit -noprompt
