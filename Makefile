@@ -52,12 +52,15 @@ test: venv netlists layout
 signoff:
 	signoff run $(CONFIG)
 
-# The sizing's probes on the schematic (docs/sizing.md), at one corner: make probes CORNER=ss_hot VS=0.3.
+# The sizing's probes (docs/sizing.md), at one corner: make probes CORNER=ss_hot VS=0.3.
 # Each prints 'name = value' and judges nothing. The corner's models, temperature and vdd replace
 # the decks' own tt lines in a copy under build/probes/.
 PROBES := benches/cgd.sp benches/probe_drain.sp benches/probe_gate.sp benches/probe_swing.sp
 CORNER ?= tt
 VS ?= 0.2
+# The slice the probes read: the schematic, or an extracted netlist such as the one that
+# `signoff extract signoff/driver.toml driver_slice` writes to build/extracted/driver_slice.spice.
+NETLIST ?= cells/driver_slice.spice
 corner_tt := mos_tt res_typ cap_typ 27 3.3
 corner_ss_hot := mos_ss res_wcs cap_wcs 125 3.135
 corner_ff_cold := mos_ff res_bcs cap_bcs -40 3.465
@@ -65,7 +68,8 @@ corner = $(word $(1),$(or $(corner_$(CORNER)),$(error CORNER=$(CORNER) is not on
 probes:
 	@mkdir -p build/probes; for deck in $(PROBES); do \
 	  copy=build/probes/$$(basename $$deck); \
-	  sed -e 's/ mos_tt$$/ $(call corner,1)/; s/ res_typ$$/ $(call corner,2)/; s/ cap_typ$$/ $(call corner,3)/' \
+	  sed -e 's# cells/driver_slice.spice$$# $(NETLIST)#' \
+	      -e 's/ mos_tt$$/ $(call corner,1)/; s/ res_typ$$/ $(call corner,2)/; s/ cap_typ$$/ $(call corner,3)/' \
 	      -e 's/^\.end$$/.temp $(call corner,4)\n.param vdd=$(call corner,5) vs=$(VS)\n.end/' $$deck > $$copy; \
 	  echo "--- $$deck at $(CORNER)"; \
 	  SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) \

@@ -25,6 +25,9 @@ Cgn inn 0 1u
 .csparam itargetv={itarget}
 .csparam ibqv={ibq}
 
+* As in benches/sp.sp: a 1 Tohm shunt on every node steadies the extracted slice's operating point
+.option rshunt=1e12
+
 .control
 set num_threads=1
 * Scale ibias once so that the quiescent current is itarget, as benches/sp.sp does
@@ -35,9 +38,10 @@ reset
 op
 let iq_ma = -1000*(i(Lop) + i(Lon))
 print iq_ma
-let vcas_v = v(xdut.xio.vcas)
 let vx_v = v(xdut.x1)
-print vcas_v vx_v
+* The cascode gate carries no DC, so it sits at vcas
+let vcas_v = v(xdut.c1)
+print vx_v vcas_v
 ac lin 1 $&f0v $&f0v
 * Per side: V_side = Vdiff/2 for 0.5 A, so Y_side = 1 / Vdiff
 let y_side = 1 / (v(outp) - v(outn))

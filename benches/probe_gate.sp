@@ -29,6 +29,9 @@ Cgn gn inn 1u
 .csparam itargetv={itarget}
 .csparam ibqv={ibq}
 
+* As in benches/sp.sp: a 1 Tohm shunt on every node steadies the extracted slice's operating point
+.option rshunt=1e12
+
 .control
 set num_threads=1
 * Scale ibias once so that the quiescent current is itarget, as benches/sp.sp does

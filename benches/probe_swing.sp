@@ -36,6 +36,9 @@ Cbn an inn 10n
 .csparam f0v={f0}
 .save v(rfp) v(rfn) v(outp) v(xdut.x1) v(xdut.c1) v(inp) i(Lop) i(Lon)
 
+* As in benches/sp.sp: a 1 Tohm shunt on every node steadies the extracted slice's operating point
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

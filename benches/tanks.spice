@@ -3,4 +3,4 @@
 * l_out: output tank from each drain to vdd, resonating the drain node at f0.
 * l_in: input tank standing for the predriver's, resonating the gate node at f0.
 .param l_out=14.8n
-.param l_in=11.9n
+.param l_in=5.91n

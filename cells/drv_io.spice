@@ -15,6 +15,12 @@ XC22 rfn vss cap_cmim w=24u l=24u
 * Rt: a DC path for each tap, and loss that keeps mu above 1 where the tank shorts the drain
 XRT1 rfp vss vss rppd w=1u l=9.5u b=0
 XRT2 rfn vss vss rppd w=1u l=9.5u b=0
+* Common-mode damping at the gates: Ccm from each gate to mcm, Rcm from mcm to vss. The
+* differential signal leaves mcm at AC ground and sees only Ccm; the common mode, which the
+* cross-coupled C_N feeds back with twice Cgd, is loaded by Rcm (docs/sizing.md section 7)
+XCM1 g1 mcm cap_cmim w=21.6u l=21.6u
+XCM2 g2 mcm cap_cmim w=21.6u l=21.6u
+XRCM mcm vss vss rppd w=10u l=2.2u b=0
 * Cascode gate bias: divider to vcas, a feed resistor per side, and a bypass per side that
 * leaves part of the drain swing on the cascode gate (design review DR-3)
 XRDT vdd vcas vss rppd w=1u l=35u b=0

@@ -28,6 +28,11 @@ set rt_l 9.5
 set rb_w 1.0
 set rb_l 40.0
 
+# Common-mode damping at the gates: Ccm from each gate to mcm, Rcm (rppd) from mcm to vss
+set ccm_side 21.6
+set rcm_w 10.0
+set rcm_l 2.2
+
 # Cascode gate bias: rppd divider vdd-vcas-vss, a feed resistor and a bypass per side
 set rdt_w 1.0
 set rdt_l 35.0

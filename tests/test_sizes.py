@@ -27,9 +27,9 @@ INSTANCES = read_instances()
 
 MOS = [("XM1", "m1"), ("XM2", "m1"), ("XM3", "m3"), ("XM4", "m3")]
 SQUARES = [("XCN1", "cn"), ("XCN2", "cn"), ("XC11", "c1"), ("XC12", "c1"), ("XC21", "c2"), ("XC22", "c2"),
-           ("XCB1", "cb"), ("XCB2", "cb")]
+           ("XCB1", "cb"), ("XCB2", "cb"), ("XCM1", "ccm"), ("XCM2", "ccm")]
 RESISTORS = [("XRB1", "rb"), ("XRB2", "rb"), ("XRT1", "rt"), ("XRT2", "rt"), ("XRDT", "rdt"), ("XRDB", "rdb"),
-             ("XRC1", "rc"), ("XRC2", "rc")]
+             ("XRC1", "rc"), ("XRC2", "rc"), ("XRCM", "rcm")]
 
 
 @pytest.mark.parametrize("name, key", MOS)

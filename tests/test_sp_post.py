@@ -189,3 +189,22 @@ def test_files_written_by_ngspice(tmp_path):
     assert got["mu_min"] == pytest.approx(2.0, rel=1e-5)
     assert got["kcm_min"] == pytest.approx(5.0, rel=1e-5)
     assert got["mucm_min"] == pytest.approx(5.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("offset_hz, passes", [(0.5, True), (1.5, False)])
+def test_f0_point_just_inside_and_just_past_1_hz(tmp_path, offset_hz, passes):
+    write_case(tmp_path, lpad())
+    write_s2p(tmp_path / "sp_gain.s2p", [F0 + offset_hz], [attenuator(0.5)])
+    done = run_post(tmp_path)
+    if passes:
+        assert read_figures(done)["gain_db"] == pytest.approx(-6.0206, abs=1e-4)
+    else:
+        assert done.returncode == 1 and done.stdout == "" and "no point within 1 Hz of f0" in done.stderr
+
+
+def test_point_just_past_the_band_edge_is_left_out(tmp_path):
+    """A point 1e-5 above 10 GHz lies outside the band; its low K must not count."""
+    f = np.array([1e8, F0, 1e10, 1e10 * (1 + 1e-5)])
+    write_case(tmp_path, [attenuator(0.25), attenuator(0.25), attenuator(0.25), attenuator(0.5)], f=f)
+    got = read_figures(run_post(tmp_path))
+    assert got["k_min"] == pytest.approx((1 + 0.25 ** 4) / (2 * 0.25 ** 2), rel=1e-5)

@@ -1,0 +1,36 @@
+* Stand-in for driver_slice with linear parts of known value, for the probe decks' tests.
+* Per side: the drain is 500 fF || 1 kohm (through 1 uF, so no DC), the gate 600 fF || 500 ohm
+* to the bias line, each drain draws 4 mA DC, a 10 mS transconductor drives each drain and another
+* drives each tap (whose own load is 1 kohm to vss). Nodes x1, x2, c1, c2 and xio.vcas exist so
+* that the probes' prints find them.
+.subckt driver_slice vdd vss inp inn outp outn rfp rfn ibias
+Rbias ibias vss 8.8k
+Idp outp vss dc 4m
+Idn outn vss dc 4m
+Cdp outp vss 500f
+Cdn outn vss 500f
+Rdp outp dp_r 1k
+Cdpb dp_r vss 1u
+Rdn outn dn_r 1k
+Cdnb dn_r vss 1u
+Cgp inp vss 600f
+Cgn inn vss 600f
+Rgp inp ibias 500
+Rgn inn ibias 500
+Gdp outp vss inp ibias 10m
+Gdn outn vss inn ibias 10m
+Gtp rfp vss inp ibias 10m
+Gtn rfn vss inn ibias 10m
+Rtp rfp vss 1k
+Rtn rfn vss 1k
+Rx1 x1 vss 1k
+Rx2 x2 vss 1k
+Rc1 c1 vss 1k
+Rc2 c2 vss 1k
+Xio vdd vss standin_io
+.ends driver_slice
+
+.subckt standin_io vdd vss
+Rv1 vdd vcas 1k
+Rv2 vcas vss 1k
+.ends standin_io

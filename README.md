@@ -79,16 +79,35 @@ It reads sp_gain.s2p, sp_dm.s2p, sp_dm_f0.s2p, sp_cm.s2p and sp_cm_f0.s2p in tha
 A missing, empty or garbled file, a NaN, a sweep that does not span 0.1 to 10 GHz, or no point at f0: exit status 1, one line on stderr that names the file, and no figure at all.
 The frequency of each least value goes to stderr, on a line that is no figure.
 
+## Where things are
+
+| path | what |
+|---|---|
+| cells/*.spice | hand-written SPICE subcircuits: drv_core, drv_io, replica, and the top driver_slice |
+| cells/sizes.tcl | the sizes, read by the layout scripts; tests/test_sizes.py holds it equal to the netlists |
+| layout/*.tcl | Magic Tcl, one script per cell and the top; `make layout` writes build/gds/driver_slice.gds |
+| benches/sp.sp | the S-parameter bench; benches/post/sp.py its post script |
+| benches/tanks.spice | the benches' tank inductors |
+| benches/cgd.sp, probe_*.sp | the sizing's probes; `make probes CORNER=tt` runs them and judges nothing |
+| signoff/driver.toml | the sign-off configuration; it includes the specification's locked limits |
+| signoff/pending | what is not met or not built yet; CI prints it |
+| docs/sizing.md | the hand calculation behind every size, and the figures with the runs that made them |
+| docs/review.md | the review table: each design-review finding and the test or run that covers it |
+
 ## State
 
 What exists now:
-- The schematic netlists in cells/ and the tank file of the benches are hand-written. `make netlists` only checks that they are there, and says so.
-- The layout's make rules come from layout/layout.mk, which the Makefile includes; make stops where it is missing.
-- The S-parameter bench and its post script, with tests of K and mu against a resistive pad whose K and mu are known in closed form.
+- The RF core of the slice: the cascode pair with C_N, the bias resistors, the output tap divider,
+  the cascode gate bias, common-mode damping at the gates, and the replica, fed from the port ibias.
+- Its layout, which signoff's drc, lvs and pex pass.
+- The S-parameter bench; signoff measures gain_db, k_min, mu_min, kcm_min and mucm_min on the
+  extracted slice at the three corners. docs/sizing.md gives the figures.
+- The schematic netlists and the tank file are hand-written. `make netlists` only checks that they are there.
 
 Not built yet:
-- The `henbit` command and its sub-commands are planned ("henbit-bias: architecture", section 2); none exists yet.
+- The `henbit` command and its sub-commands ("henbit-bias: architecture", section 2).
 - The pwr, trim, dac, startup and psr benches, the reference, the DAC, the views and the release.
+- K and mu are measured at the one bias point that the ibias port gives, not yet at each DAC code.
 
 The locked list of open items names every part that is not built or not met yet.
 signoff/pending is the project's narrowed copy of it.

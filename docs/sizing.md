@@ -76,24 +76,35 @@ as the start-up trim will.
   C2 28 um) lifted the load to 1.95 kohm per side, which the large-signal probe of section 11 showed
   swinging the drain to 7.9 V.
 
-## 7. Bias resistor Rb and the input tank
+## 7. Bias resistor Rb, common-mode damping and the input tank
 
 - Rb: rppd, 40 sq (10.4 kohm) from the bias line to each gate. It adds 0.1 mS per side to the gate's
   own conductance and keeps the gates at the replica's voltage.
-- Gate node per side at f0 with the output tank: 697 fF and 413 ohm (`benches/probe_gate.sp`).
-- Input tank (the bench's, standing for the predriver's): l_in = 1 / (w0^2 * 697 fF) = 11.9 nH;
-  R_p = q_tank * w0 * l_in = 1.31 kohm.
-- Input resistance per side: 413 ohm || 1.31 kohm = 314 ohm; a 50 ohm source leaves
-  k = 314 / 364 = 0.86 of its open-circuit voltage on the gate.
+- Common-mode damping: Ccm, cap_cmim 21.6 um x 21.6 um = 700 fF, from each gate to a node mcm;
+  Rcm, rppd w = 10 um, l = 2.2 um (57 ohm body and 2 x 3.5 ohm ends, 64 ohm) from mcm to vss.
+  - Why: in common mode C_N adds to Cgd instead of cancelling it, so twice Cgd feeds the
+    M1-drain swing back to the gates. The extracted slice before this network gave kcm_min 0.70
+    and mucm_min 0.69 at tt, -40 C (signoff run of 2026-12-19, 20:45); the schematic gave 1.8 to 2.6.
+  - Differential signals leave mcm at AC ground: each gate sees 700 fF more, and no loss.
+  - Common mode: both gates push current into Rcm, 2 x 64 ohm per side in series with 700 fF
+    (X = 130 ohm at f0): G = 128 / (128^2 + 130^2) = 3.8 mS per side at f0.
+  - 2 x Rcm = 1 / (w0 * Ccm) gives the most conductance for a given Ccm.
+  - Cost: 0.3 dB of gain at tt and at ss_hot on the schematic (15.18 to 14.89 dB, 12.74 to 12.44 dB),
+    because the input tank shrinks to 5.9 nH and its own loss grows.
+- Gate node per side at f0 with the output tank: 1401 fF and 412 ohm (`benches/probe_gate.sp`).
+- Input tank (the bench's, standing for the predriver's): l_in = 1 / (w0^2 * 1401 fF) = 5.9 nH;
+  R_p = q_tank * w0 * l_in = 650 ohm.
+- Input resistance per side: 412 ohm || 650 ohm = 252 ohm; a 50 ohm source leaves
+  k = 252 / 302 = 0.83 of its open-circuit voltage on the gate.
 
 ## 8. Gain, by hand
 
 Per side, with the source's open-circuit amplitude Vs and 50 ohm: P_av = Vs^2 / 400 ohm;
 the drain current is gm * k * Vs; the load gets eta * (gm * k * Vs)^2 * R_d / 2.
 
-G = 200 ohm * eta * gm^2 * R_d * k^2 = 200 * 0.55 * (29.2 mS)^2 * 602 ohm * 0.86^2 = 42, or 16.3 dB.
+G = 200 ohm * eta * gm^2 * R_d * k^2 = 200 * 0.55 * (29.2 mS)^2 * 602 ohm * 0.83^2 = 39, or 15.9 dB.
 
-The schematic sp bench gives 15.2 dB at tt (section 10). The hand figure leaves out the current
+The schematic sp bench gives 14.9 dB at tt (section 10). The hand figure leaves out the current
 that the node between M1 and M3 takes, about 1 dB.
 
 ## 9. Replica
@@ -105,16 +116,14 @@ that the node between M1 and M3 takes, about 1 dB.
 
 ## 10. Figures on the schematic
 
-`signoff sim signoff/driver.toml sp --schematic --corner CORNER`, run on 2026-12-19, at each
-corner's own temperature:
+`signoff sim signoff/driver.toml sp --schematic --corner CORNER`, run on 2026-12-19 at 20:58, at each
+corner's own temperature (K and mu rows also run at -40, 27 and 125 C; their least values are in section 12):
 
 | corner | gain_db | k_min | mu_min | kcm_min | mucm_min | iq_ma |
 |---|---|---|---|---|---|---|
-| tt | 15.18 | 8.79 | 1.023 | 2.07 | 1.023 | 8.03 |
-| ss_hot | 12.74 | 10.06 | 1.019 | 2.63 | 1.019 | 8.00 |
-| ff_cold | 16.42 | 7.56 | 1.027 | 1.84 | 1.028 | 8.07 |
-
-The extracted slice's figures are in section 12.
+| tt | 14.89 | 8.81 | 1.023 | 3.78 | 1.023 | 8.03 |
+| ss_hot | 12.44 | 10.08 | 1.019 | 5.01 | 1.020 | 8.00 |
+| ff_cold | 16.15 | 7.57 | 1.027 | 3.13 | 1.028 | 8.07 |
 
 ## 11. Large-signal outlook (no row judged yet)
 
