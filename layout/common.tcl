@@ -25,8 +25,13 @@ proc paint_wire {layer w x1 y1 x2 y2} {
 
 # A via stack from metal level lo to level hi over the rectangle. Each cut level gets the metal
 # surround that the kit's Magic rules ask (0.05 um up to Via4; TopVia1 needs 0.32 um of TopMetal1
-# and TopMetal1 is at least 1.64 um wide), so callers only give the landing area.
-proc paint_via_stack {lo hi x1 y1 x2 y2} {
+# and TopMetal1 is at least 1.64 um wide), so callers only give the landing area, corners in
+# either order (a mirrored side gives them swapped).
+proc paint_via_stack {lo hi xa ya xb yb} {
+    set x1 [expr {min($xa, $xb)}]
+    set x2 [expr {max($xa, $xb)}]
+    set y1 [expr {min($ya, $yb)}]
+    set y2 [expr {max($ya, $yb)}]
     for {set k $lo} {$k < $hi} {incr k} {
         if {$k == 5} {
             set cx [expr {($x1 + $x2) / 2.0}]

@@ -3,8 +3,9 @@
 # layout/layout.mk; Magic's own files go to build/magic.
 #
 # Floor plan, bottom to top, mirrored about x = 0:
+#   Ccm1     Rcm     Ccm2         (common-mode damping; top plates feed both ends of the gate rings)
 #   Rb1 | Rb2                     (gate bias resistors, bias ends on the axis)
-#   guard ring with the vss bus on its bottom side
+#   guard ring with the vss bus on its bottom side; the vss port is a star on the axis
 #   M1 |     MR     | M2          (gm row; replica between the pair)
 #   M3 |  CN2  CN1  | M4          (cascode row; C_N over the ends of the x plates)
 #   outp bus        outn bus      (Metal2 + Metal3, 3 um)
@@ -59,9 +60,39 @@ proc plan_block {} {
     set fp(y_p) [expr {$fp(y_cnb) - 1.5}]
     set fp(x_cnv) [expr {0.3 + $fp(pcn) - 0.6}]
     require_fit [expr {$fp(y_cnv) + 0.4 <= $fp(y3c) - $fp(stub_in3)}] "C_N's stack misses the x plate"
+    # M1's gate ring: the widened bottom and top sides, and the inner feed's stack above the
+    # source fill of the axis column.
+    set fp(y_gb) [expr {$fp(y1c) - $fp(h1) - 0.35}]
+    set fp(y_gt) [expr {$fp(y1c) + $fp(h1) + 0.31}]
+    set fp(y_gs) [expr {$fp(y_s1) - 0.3}]
+    set fp(y_fill) [expr {$fp(y_s1) - 1.0}]
+    set fp(feed_out) 2.6
+    require_fit [expr {$fp(y_gb) >= 0.4 + 0.3 && $fp(y_gt) + 0.3 <= $fp(y3c) - $fp(h3) + 0.07}] \
+        "the widened gate ring meets the guard ring or M3's ring"
+    require_fit [expr {$fp(xs) + $fp(w1) + $fp(feed_out) + 0.6 < $fp(XA) - 0.25}] \
+        "the outer gate feed meets the guard ring"
+    require_fit [expr {$fp(xs) - $fp(w1) - $fp(feed_out) > $fp(x_cnv) + 0.4 + 0.3}] \
+        "the inner gate feed meets C_N's stack"
+    # ibias runs beside the axis, which the vss star takes.
+    set fp(x_ib) -3.2
     # Rb under the guard ring, bias ends on the axis.
     set fp(y_rb) [expr {$fp(bus_vss_bot) - 1.6}]
     set fp(x_rb) [expr {0.6 + $fp(half_dev_rb)}]
+    # Ccm under M1 and M2, top plates up to both gate feeds; Rcm on the axis between them,
+    # its vss end up toward the star and its mcm end down on the bottom plates' bar.
+    set fp(y_cmt) [expr {$fp(y_rb) - 1.7}]
+    set fp(y_cmc) [expr {$fp(y_cmt) - $fp(pcm) / 2.0}]
+    set fp(y_xr) [expr {$fp(y_cmt) - 0.3 - $fp(half_dev_rcm)}]
+    require_fit [expr {$fp(xs) - $fp(pcm) / 2.0 > $fp(halfw_dev_rcm) + 1.6}] \
+        "Rcm does not fit between the Ccm"
+    # The vss star on the axis, over the bus and the fill; its via array is the only place
+    # where the source side and the return side meet.
+    set fp(y_star0) -0.5
+    set fp(y_star1) [expr {$fp(y_fill) - 0.4}]
+    set fp(x_star) 2.2
+    set fp(x_sp) 8.0
+    require_fit [expr {$fp(x_star) + 0.2 < -$fp(x_ib) - 0.3 - 0.21}] "ibias meets the vss star"
+    require_fit [expr {$fp(x_sp) + 0.5 <= $fp(x_cnv) - 0.4}] "the return spine meets C_N's stack"
 }
 
 # Output buses and the two cap rows above the block.
@@ -123,6 +154,19 @@ proc wire_gate_bias {s} {
     paint_wire m3 0.6 $xg $fp(y_rb) $xg $fp(y1c)
 }
 
+# Ccm's top plate is the gate: a TopMetal1 bar along its top edge reaches out to both gate
+# feeds of M1's ring, so the ring is fed from both ends and Ccm sits on the gate with no thin
+# metal between.
+proc wire_gate_straps {s} {
+    global fp
+    set xi [expr {$fp(xs) - $fp(w1) - ($fp(feed_out) + 0.25) / 2.0}]
+    set xo [expr {$fp(xs) + $fp(w1) + ($fp(feed_out) + 0.25) / 2.0}]
+    set yb [expr {$fp(y_cmt) - 3.0}]
+    paint_rect m6 [expr {$s * ($xi - 1.5)}] $yb [expr {$s * ($xo + 1.5)}] [expr {$fp(y_cmt) + 0.2}]
+    paint_rect m6 [expr {$s * ($xi - 1.5)}] $yb [expr {$s * ($xi + 0.72)}] [expr {$fp(y_gs) + 1.0}]
+    paint_rect m6 [expr {$s * ($xo - 0.72)}] $yb [expr {$s * ($xo + 1.5)}] [expr {$fp(y1c) - $fp(h1) + 2.0}]
+}
+
 # c1/c2 from M3's gate tap up beside the guard ring, past the bus, to Cb's landing and Rc.
 proc wire_cascode_gates {s} {
     global fp
@@ -134,18 +178,37 @@ proc wire_cascode_gates {s} {
     paint_via_at 2 3 $xcs $fp(y_rr1) 0.6
 }
 
-# ibias from the replica's drains straight down the axis to the Rb pair; the vss spine runs
-# beside it on Metal4 from the bus through the guard ring's top side to the vss sheet.
-proc wire_axis {} {
+# ibias from the replica's drains down beside the axis to the Rb pair, crossing the vss bus
+# on Metal3 clear of the star.
+proc wire_ibias {} {
     global fp
-    paint_wire m3 0.6 0 $fp(y_rb) 0 [expr {$fp(y1c) + $fp(stub_in_r) + 0.6}]
-    paint_via_at 2 3 0 $fp(y_rb) 0.6
-    paint_rect m4 -0.5 -0.5 0.5 [expr {$fp(y_r2) + 1.0}]
-    paint_rect m4 -0.5 -0.25 2.0 0.55
-    paint_via_at 2 4 1.6 0.15 0.8
-    paint_rect m1 -0.5 [expr {$fp(yt) - 0.4}] 0.5 [expr {$fp(yt) + 0.4}]
-    paint_via_at 1 4 0 $fp(yt) 0.8
-    paint_via_at 4 5 0 [expr {$fp(y_r2) + 0.6}] 0.8
+    set x $fp(x_ib)
+    paint_wire m3 0.6 $x $fp(y_rb) $x $fp(y_ib)
+    paint_via_at 2 3 $x $fp(y_rb) 0.6
+    paint_wire m2 0.4 [expr {$x - 0.3}] $fp(y_rb) 0 $fp(y_rb)
+}
+
+# vss is a star at its port on the axis. The sources of M1, M2 and the replica reach it on the
+# Metal1 and Metal2 bus and fill; the output's return (C2, Rt, Cb, Rdb) comes down the axis on
+# Metal3 and Metal4 from the vss sheet, and Rcm comes up on Metal4. The two sides meet only in
+# the star's Via2 array, and the guard ring is tied on the source side alone (its top side no
+# longer meets the spine), so no return current flows in the sources' metal.
+proc wire_vss_star {} {
+    global fp
+    set xa $fp(x_star)
+    set xp $fp(x_sp)
+    set ytop [expr {$fp(y_r2) - 0.1}]
+    set yib [expr {$fp(y_ib) + 0.8}]
+    paint_via_stack 2 4 [expr {-$xa}] $fp(y_star0) $xa $fp(y_star1)
+    # Below ibias's end the Metal3 half of the spine keeps to the star's width.
+    paint_rect m3 [expr {-$xa}] $fp(y_star0) $xa $yib
+    paint_rect m4 [expr {-$xp}] $fp(y_star0) $xp $ytop
+    paint_via_stack 3 4 [expr {-$xp}] $yib $xp [expr {$fp(y_r1) + $fp(p1)}]
+    # Onto the vss sheet over the whole width of the spine.
+    paint_via_stack 3 5 [expr {-$xp}] [expr {$fp(y_r1) + $fp(p1) + 0.7}] $xp $ytop
+    # Rcm's vss end up to the star.
+    paint_rect m4 [expr {-$fp(halfw_dev_rcm)}] [expr {$fp(y_xr) + $fp(half_dev_rcm) - 1.0}] \
+        $fp(halfw_dev_rcm) $fp(y_star0)
 }
 
 proc wire_slice {} {
@@ -153,15 +216,17 @@ proc wire_slice {} {
         wire_outputs $s
         wire_gate_bias $s
         wire_cascode_gates $s
+        wire_gate_straps $s
     }
-    wire_axis
+    wire_ibias
+    wire_vss_star
 }
 
 proc label_slice {} {
     global fp
     set ym [expr {($fp(bus_y0) + $fp(bus_y1)) / 2.0}]
     label_port vdd m3 [expr {-$fp(X) + 0.6}] $fp(y_rr2) 1
-    label_port vss m2 [expr {-$fp(XA) + 1.0}] 0.15 2
+    label_port vss m2 0 [expr {($fp(y_star0) + $fp(y_star1)) / 2.0}] 2
     label_port inp m3 [expr {-$fp(x_go)}] $fp(y1c) 3
     label_port inn m3 $fp(x_go) $fp(y1c) 4
     label_port outp m2 [expr {-$fp(xs)}] $ym 5

@@ -29,11 +29,42 @@ proc draw_core_side {s} {
     draw_stack_plates $s
     draw_output_bus $s
     draw_cn_foot $s
-    # M1's gate: inner side to C_N, outer side to Rb and the input. M3's gate: outer side,
-    # away from the C_N and the replica.
-    draw_gate_tap $s [expr {$fp(xs) - $fp(w1)}] $fp(y_s1) -1 5
-    draw_gate_tap $s [expr {$fp(xs) + $fp(w1)}] $fp(y1c) 1 3
+    # M1's gate: fed on both sides of its ring, the inner to C_N, the outer to Rb and the
+    # input; Ccm's top plate joins the two on TopMetal1. M3's gate: outer side, away from the
+    # C_N and the replica.
+    widen_gate_ring $s
+    draw_gate_feed $s [expr {$fp(xs) - $fp(w1)}] -1 $fp(y_gs) [expr {$fp(y1c) + $fp(h1) - 0.9}]
+    draw_gate_feed $s [expr {$fp(xs) + $fp(w1)}] 1 [expr {$fp(y1c) - $fp(h1) + 0.9}] \
+        [expr {$fp(y1c) + $fp(h1) - 0.9}]
     draw_gate_tap $s [expr {$fp(xs) + $fp(w3)}] $fp(y3c) 1 3
+}
+
+# The generator's gate ring is 0.16 um of Metal1, about 0.7 ohm per um, and reaches the middle
+# fingers only along 17 um of it: the bottom side widens down toward the guard ring and the top
+# side up toward M3's ring, which leaves 0.45 um and 0.56 um of space. Both reach out past the
+# ring's sides to the feed strips.
+proc widen_gate_ring {s} {
+    global fp
+    set x0 [expr {$s * ($fp(xs) - $fp(w1) - $fp(feed_out))}]
+    set x1 [expr {$s * ($fp(xs) + $fp(w1) + $fp(feed_out))}]
+    set yr [expr {$fp(h1) - 0.07}]
+    paint_rect m1 $x0 $fp(y_gb) $x1 [expr {$fp(y1c) - $yr + 0.16}]
+    paint_rect m1 $x0 [expr {$fp(y1c) + $yr - 0.16}] $x1 $fp(y_gt)
+}
+
+# A full-height Metal1 strip beside a side of M1's gate ring at |x| = xring, and a via stack up
+# to TopMetal1 over the strip from y0 to y1; dir is +1 on the side away from the axis. The strip
+# feeds the widened top and bottom sides at once; the stack's many cuts keep the feed under an
+# ohm (each cut is about 9 ohm). A 0.25 um slot keeps the strip off the ring's own side, which
+# stays 0.18 um from the last finger's Metal1: a wide line there needs 0.22 um (M1.e).
+proc draw_gate_feed {s xring dir y0 y1} {
+    global fp
+    set xa [expr {$s * ($xring + $dir * 0.25)}]
+    set xb [expr {$s * ($xring + $dir * $fp(feed_out))}]
+    paint_rect m1 $xa $fp(y_gb) $xb $fp(y_gt)
+    set xc [expr {$s * ($xring + $dir * 0.3)}]
+    set xd [expr {$s * ($xring + $dir * ($fp(feed_out) - 0.05))}]
+    paint_via_stack 1 6 $xc $y0 $xd $y1
 }
 
 # The generator's source stubs fill the lower part of each finger and its drain stubs the upper
@@ -117,6 +148,25 @@ proc draw_guard_ring {} {
     paint_rect m1 [expr {-$fp(XA)}] -0.4 $fp(XA) 0.4
     paint_rect m2 [expr {-$fp(XA)}] $fp(bus_vss_bot) $fp(XA) $fp(bus_vss_top)
     paint_rect via1 [expr {-$fp(XA) + 0.3}] -0.3 [expr {$fp(XA) - 0.3}] 0.3
+    # Between the two source plates the bus fills the axis column up to below the inner gate
+    # feeds: the sources reach the vss port on the axis through 5.2 um of Metal2, not 1.5 um.
+    set xf [expr {$fp(xs) - $fp(d1)}]
+    paint_rect m2 [expr {-$xf}] $fp(bus_vss_bot) $xf $fp(y_fill)
+    draw_source_layers
+}
+
+# Metal3 and Metal4 over the lower source plates and the fill, each side apart: Metal3 stops
+# clear of ibias and the star, Metal4 clear of the return spine, so they add to the sources'
+# side only and meet the return nowhere but at the star.
+proc draw_source_layers {} {
+    global fp
+    set xe [expr {$fp(xs) + $fp(d1)}]
+    set x3 [expr {-$fp(x_ib) + 0.7}]
+    set x4 [expr {$fp(x_sp) + 0.5}]
+    foreach s {-1 1} {
+        paint_via_stack 2 3 [expr {$s * $x3}] $fp(bus_vss_bot) [expr {$s * $x4}] $fp(y_fill)
+        paint_via_stack 2 4 [expr {$s * $x4}] $fp(bus_vss_bot) [expr {$s * $xe}] $fp(y_fill)
+    }
 }
 
 proc build_drv_core {} {

@@ -3,16 +3,19 @@
 # next to the replica, gate ends at the outer sides of M1/M2. Above the output buses, the first
 # cap row holds C1 (drain to tap) inside and C2 (tap to vss) outside, with Rt beside C2; the
 # second row holds Cb (cascode gate to vss). The bias divider and the cascode feeds run under
-# Cb's vss bottom plates. Every pair is mirrored about the axis.
+# Cb's vss bottom plates. Below Rb, Ccm1/Ccm2 sit under M1/M2 with Rcm on the axis between
+# them. Every pair is mirrored about the axis.
 
 proc draw_io_devices {} {
     global fp
     foreach {cell w l} [list dev_rb $::rb_w $::rb_l dev_rt $::rt_w $::rt_l dev_rdt $::rdt_w $::rdt_l \
-            dev_rdb $::rdb_w $::rdb_l dev_rc $::rc_w $::rc_l] {
+            dev_rdb $::rdb_w $::rdb_l dev_rc $::rc_w $::rc_l dev_rcm $::rcm_w $::rcm_l] {
         set bb [draw_device_cell $cell rppd [list w $w l $l bar 0 guard 0 doports 0]]
         set fp(half_$cell) [lindex $bb 3]
+        set fp(halfw_$cell) [lindex $bb 2]
     }
-    foreach {cell side key} [list dev_c1 $::c1_side p1 dev_c2 $::c2_side p2 dev_cb $::cb_side pb] {
+    foreach {cell side key} [list dev_c1 $::c1_side p1 dev_c2 $::c2_side p2 dev_cb $::cb_side pb \
+            dev_cm $::ccm_side pcm] {
         set bb [draw_device_cell $cell cap_cmim [list w $side l $side doports 0]]
         set fp($key) [expr {[lindex $bb 2] - [lindex $bb 0]}]
     }
@@ -25,6 +28,26 @@ proc draw_rb {} {
     place_cell dev_rb $fp(x_rb) $fp(y_rb) 90
     set e [expr {$fp(x_rb) - [measure_res_end $::rb_l]}]
     paint_wire m2 0.4 [expr {-$e}] $fp(y_rb) $e $fp(y_rb)
+}
+
+# Ccm1 (left, g1) and Ccm2 (right, g2) under M1 and M2; their bottom plates are mcm, joined
+# by a Metal5 bar on which Rcm's lower end lands. Rcm stands on the axis, current along y, its
+# upper end (vss) stacked to Metal4 for the run up to the star. The top plates' wiring to the
+# gates is the slice's (wire_gate_straps).
+proc draw_cm_network {} {
+    global fp
+    foreach s {-1 1} {
+        place_cell dev_cm [expr {$s * $fp(xs)}] $fp(y_cmc)
+    }
+    place_cell dev_rcm 0 $fp(y_xr)
+    set e [measure_res_end $::rcm_l]
+    set xw [expr {$fp(halfw_dev_rcm) - 0.07}]
+    set ytop [expr {$fp(y_xr) + $e - 0.225}]
+    set ybot [expr {$fp(y_xr) - $e + 0.225}]
+    paint_via_stack 2 4 [expr {-$xw}] $ytop $xw [expr {$ytop + 1.2}]
+    paint_via_stack 2 5 [expr {-$xw}] [expr {$ybot - 1.2}] $xw $ybot
+    set xb [expr {$fp(xs) - $fp(pcm) / 2.0 + 0.5}]
+    paint_rect m5 [expr {-$xb}] [expr {$ybot - 3.0}] $xb $ybot
 }
 
 proc draw_caps {} {
@@ -135,6 +158,7 @@ proc wire_divider_ends {} {
 proc build_drv_io {} {
     start_cell drv_io
     draw_rb
+    draw_cm_network
     draw_caps
     draw_bias_rows
 }

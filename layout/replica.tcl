@@ -11,7 +11,8 @@ proc draw_replica_devices {} {
 }
 
 # Sources (lower stubs) down to the vss bus, drains (upper stubs) to the gate ring's west side:
-# the diode connection. ibias leaves on Metal3 straight down the axis to the Rb pair.
+# the diode connection. ibias leaves on Metal3 beside the axis (the vss star is on it) down
+# to the Rb pair.
 proc build_replica {} {
     global fp
     start_cell replica
@@ -22,6 +23,6 @@ proc build_replica {} {
     paint_rect m2 [expr {-$dr}] [expr {$fp(y1c) + $fp(stub_in_r)}] $dr [expr {$yi + 0.3}]
     paint_rect m1 [expr {-$fp(wr) - 0.6}] [expr {$yi - 0.3}] [expr {-$fp(wr) + 0.1}] [expr {$yi + 0.3}]
     paint_via_stack 1 2 [expr {-$fp(wr) - 0.6}] [expr {$yi - 0.3}] [expr {-$fp(wr)}] [expr {$yi + 0.3}]
-    paint_rect m2 [expr {-$fp(wr) - 0.6}] [expr {$yi - 0.3}] $dr [expr {$yi + 0.3}]
-    paint_via_at 2 3 0 [expr {$fp(y1c) + $fp(stub_in_r) + 0.6}] 0.6
+    paint_rect m2 [expr {$fp(x_ib) - 0.3}] [expr {$yi - 0.3}] $dr [expr {$yi + 0.3}]
+    paint_via_at 2 3 $fp(x_ib) $yi 0.6
 }
