@@ -8,8 +8,8 @@ State: "covered" names the test or run that holds it; "open: arrives with" names
 | id | finding | state | test or run |
 |---|---|---|---|
 | DR-1 | device tables take PSP's intrinsic capacitances | covered for C_N; open for the tables: arrives with `henbit gmid` | C_N is sized from `benches/cgd.sp`, an .ac probe (101.1 fF, against -6.9 fF from PSP's [cgd] at the same point); tests/test_cgd_probe.py holds the probe's method to a linear capacitor network within 1% |
-| DR-2 | cn_tripled finds no row to fail as planned | open: arrives with the pwr bench and the fault cn_tripled | |
-| DR-3 | drains and cascodes overstressed near compression | part: M3/M4 at L = 0.6 um and a partial bypass of the cascode gates are drawn; open: arrives with the pwr bench (row device_stress) | docs/sizing.md section 5 gives the bypass share (0.040 of the drain swing) |
+| DR-2 | cn_tripled finds no row to fail as planned | part: the recorded probe exists; open: the fault arrives with its [[fault]] entry | docs/sizing.md section 3: with the C_N instances of the extracted netlist at three times their area, k_min is -2.17 (tt), -2.52 (ss_hot) and -1.81 (ff_cold), so the fault will name spec:k. Cin change was not probed (no pwr bench) |
+| DR-3 | drains and cascodes overstressed near compression | part: M3/M4 at L = 0.6 um and a partial bypass of the cascode gates are drawn; open: arrives with the pwr bench (row device_stress), and the finding holds for this slice | docs/sizing.md section 5 gives the bypass share (0.046 of the drain swing); section 12 gives M3's drain-source voltage from benches/probe_swing.sp on the extracted slice: 3.8 V at +6.2 dBm at ss_hot, 5.1 V at +9.0 dBm at ff_cold |
 | DR-4 | a binary trim steps linearly | open: arrives with `henbit size bias` and the reference | |
 | DR-5 | trimming again at each temperature hides the drift | open: arrives with the trim bench (row itail_drift) | |
 | DR-6 | the start-up row passes a reference that never starts | open: arrives with the startup bench and the fault startup_removed | |
@@ -24,4 +24,4 @@ State: "covered" names the test or run that holds it; "open: arrives with" names
 
 | id | case | state | test or run |
 |---|---|---|---|
-| R2-1 | K and mu measured with the predriver's lossy tank inside the two-port hide an unstable slice | held for the plan; fixed in the sp bench | `benches/sp.sp` takes the K and mu touchstone files at inp/inn with no input tank (tank_in = 0), and keeps the tank for gain_db only. Schematic run at tt, 2026-12-19: least K over 0.1 to 10 GHz 9.33 with the tank, 8.37 without; the slice is stable either way, and the tank reads K 11% high. tests/test_sp_deck.py holds the stability sweeps to tank_in = 0 |
+| R2-1 | K and mu measured with the predriver's lossy tank inside the two-port hide an unstable slice | held for the plan; fixed in the sp bench | `benches/sp.sp` takes the K and mu touchstone files at inp/inn with the input tank taken out (its series R set to 1 Tohm), and keeps the tank for gain_db only. On the extracted slice (signoff run of 2026-12-19 21:25, its deck rerun with the tank left in), least K over 0.1 to 10 GHz: tt 41.1 with the tank against 14.2 without; ss_hot 14.5 against 4.09; ff_cold 6.07 against 2.32. The tank reads K 2.6 to 3.6 times high. tests/test_sp_deck.py holds the stability runs to a capacitive input at f0 |

@@ -4,6 +4,9 @@ Every size in cells/*.spice and cells/sizes.tcl comes from this page.
 The sizes are hand-written for now; `henbit size driver` will compute them later.
 Probe figures come from `make probes` (benches/cgd.sp, benches/probe_drain.sp, benches/probe_gate.sp,
 benches/probe_swing.sp) on the schematic at tt, 27 C, 3.3 V, run on 2026-12-19, unless a line says otherwise.
+"Extracted" means the netlist that `signoff extract signoff/driver.toml driver_slice` wrote from the
+layout of commit 0f8c1fc (build/extracted/driver_slice.spice, resistance and capacitance), probed with
+`make probes NETLIST=build/extracted/driver_slice.spice`.
 The probes and the sp bench scale the replica's feed once so that the quiescent current is 8 mA,
 as the start-up trim will.
 
@@ -22,10 +25,10 @@ as the start-up trim will.
 - sg13_hv_nmos, L = 0.45 um (the kit's least), W = 400 um as 40 fingers of 10 um.
 - In the slice M1 sits at VDS = 1.17 V (`benches/probe_drain.sp`, vx_v).
 - At 4 mA and VDS = 1.17 V: VGS = 0.875 V (`benches/cgd.sp`, vgs_q); gm = 29.2 mS, gm/ID = 7.3 /V
-  (dc sweep of one device, d gm = d ID / d VGS at 4 mA).
-- The gate has about 1.1 mS of input conductance per side at f0 with the drain at AC ground. It does
-  not change with the finger count (15 to 120 fingers at W = 300 um: 1.25 to 1.13 mS), so it is the
-  model's channel, not the gate's poly. It sets most of the input loss, and it grows faster than gm with W.
+  (dc sweep of one device: gm = d ID / d VGS at 4 mA).
+- The gate has about 1.1 mS of input conductance per side at f0 with the drain at AC ground
+  (one device, W = 300 um, VGS = 0.92 V). It does not change with the finger count (15 to 120
+  fingers: 1.25 to 1.13 mS), so it is the model's channel, not the gate's poly. It sets most of the input loss, and it grows faster than gm with W.
 - Why 400 um: schematic sp bench at tt, with all other sizes as first drawn (C1 16 um, C2 28 um,
   vcas 2.0 V) and the tanks tuned anew for each: W = 300 um gave 15.31 dB, 400 um 15.55 dB,
   600 um 15.04 dB (at 600 um the input resistance per side fell to 212 ohm).
@@ -37,6 +40,24 @@ as the start-up trim will.
 - Cgd from an .ac probe (`benches/cgd.sp`): Im(I_g) / (2*pi*f0*V_d) = 97.0 fF at VGS = 0.875 V, VDS = 1.17 V.
   PSP's own [cgd] at the same point is -7.8 fF (design review DR-1): it is not used.
 - cap_cmim at 1.5 fF/um2: side = sqrt(97.0 / 1.5) = 8.04 um; drawn 8.0 um x 8.0 um = 96.0 fF.
+- The extracted devices carry pre_layout = 0, which takes the model's own overlap estimate out
+  (Cgd 80.9 fF at the same point); the layout's gate-to-drain wiring brings part of it back.
+- Least K on the extracted slice against the side of C_N (the sp deck of the signoff run of
+  2026-12-19 21:25, with only the C_N instances of the extracted netlist changed):
+
+| C_N side (um) | C_N (fF) | k_min tt | k_min ff_cold |
+|---|---|---|---|
+| 6.5 | 63 | 1.36 | 0.93 |
+| 7.0 | 74 | 1.73 | 1.10 |
+| 7.5 | 84 | 2.71 | 1.42 |
+| 8.0 (drawn) | 96 | 14.2 | 2.32 |
+| 8.5 | 108 | 2.45 | 17.6 |
+| 13.86 (area x 3) | 288 | -2.17 | -1.81 |
+
+  The neutral point lies between 8.0 and 8.5 um and moves with the corner. With C_N tripled K is
+  negative at every corner (tt -2.17 at 5.2 GHz, ss_hot -2.52 at 4.8 GHz, ff_cold -1.81 at 5.8 GHz):
+  this is the recorded probe that architecture section 1.3 asks for before the fault cn_tripled is
+  planted, and it points at the row k.
 
 ## 4. Cascodes M3/M4
 
@@ -57,7 +78,7 @@ as the start-up trim will.
   cascode_gate_share). This is a weak partial bypass.
   A smaller Cb puts more of the swing on M3's gate (DR-3) but costs gain: with the first sizes,
   Cb = 12 um x 12 um gave a share of 0.28 and 11.53 dB at tt, 4.0 dB less than Cb = 40 um.
-  The share that device_stress needs comes from the pwr bench (section 11).
+  The share that device_stress needs comes from the pwr bench (section 12).
 
 ## 6. Output tap divider C1/C2, Rt and the output tank
 
@@ -68,13 +89,14 @@ as the start-up trim will.
   differential), C' = 424 fF.
 - Rt, rppd 9.5 sq (2.54 kohm with its ends) from each tap to vss: a DC path for rfp/rfn, and loss
   where the tank shorts the drain, which keeps mu above 1 at the band's ends. It takes 2% of the output power.
-- Drain node per side: C' + M3's drain = 559 fF (`benches/probe_drain.sp`, drain_c_ff).
+- Drain node per side: C' + M3's drain = 559 fF (`benches/probe_drain.sp`, drain_c_ff); 578 fF extracted.
   Tank: l_out = 1 / (w0^2 * 559 fF) = 14.8 nH; its loss R_p = q_tank * w0 * l_out = 1.63 kohm.
+  benches/tanks.spice holds 14.3 nH, tuned on the extracted slice's 578 fF.
 - R_d per side = (R' with the stack's own loss: 957 ohm, drain_r_ohm) || 1.63 kohm = 602 ohm.
 - Share of the drain power that reaches the load: eta = R_d / R' = 0.55.
 - A higher lift gives more gain and more swing for each milliwatt: the first sizes (C1 16 um,
-  C2 28 um) lifted the load to 1.95 kohm per side, which the large-signal probe of section 11 showed
-  swinging the drain to 7.9 V.
+  C2 28 um) lifted the load to 1.95 kohm per side, which a first large-signal probe of those sizes showed
+  swinging the drain to 7.9 V at ff_cold.
 
 ## 7. Bias resistor Rb, common-mode damping and the input tank
 
@@ -91,11 +113,14 @@ as the start-up trim will.
   - 2 x Rcm = 1 / (w0 * Ccm) gives the most conductance for a given Ccm.
   - Cost: 0.3 dB of gain at tt and at ss_hot on the schematic (15.18 to 14.89 dB, 12.74 to 12.44 dB),
     because the input tank shrinks to 5.9 nH and its own loss grows.
-- Gate node per side at f0 with the output tank: 1401 fF and 412 ohm (`benches/probe_gate.sp`).
-- Input tank (the bench's, standing for the predriver's): l_in = 1 / (w0^2 * 1401 fF) = 5.9 nH;
-  R_p = q_tank * w0 * l_in = 650 ohm.
-- Input resistance per side: 412 ohm || 650 ohm = 252 ohm; a 50 ohm source leaves
-  k = 252 / 302 = 0.83 of its open-circuit voltage on the gate.
+- Gate node per side at f0 with the output tank: 1403 fF and 412 ohm on the schematic,
+  1526 fF and 2.62 kohm extracted (`benches/probe_gate.sp`). The extracted gate loses less: its
+  devices have less overlap (section 3), so C_N cancels a little more than Cgd and part of the
+  gate's own conductance.
+- Input tank (the bench's, standing for the predriver's), tuned on the extracted slice:
+  l_in = 1 / (w0^2 * 1526 fF) = 5.42 nH; R_p = q_tank * w0 * l_in = 596 ohm.
+- Input resistance per side on the schematic: 412 ohm || 650 ohm (its own 5.9 nH tank) = 252 ohm;
+  a 50 ohm source leaves k = 252 / 302 = 0.83 of its open-circuit voltage on the gate.
 
 ## 8. Gain, by hand
 
@@ -104,8 +129,9 @@ the drain current is gm * k * Vs; the load gets eta * (gm * k * Vs)^2 * R_d / 2.
 
 G = 200 ohm * eta * gm^2 * R_d * k^2 = 200 * 0.55 * (29.2 mS)^2 * 602 ohm * 0.83^2 = 39, or 15.9 dB.
 
-The schematic sp bench gives 14.9 dB at tt (section 10). The hand figure leaves out the current
-that the node between M1 and M3 takes, about 1 dB.
+The schematic sp bench with its own tanks (14.8 nH and 5.9 nH) gave 14.89 dB at tt (run of
+2026-12-19 20:58). The hand figure leaves out the current that the node between M1 and M3 takes,
+about 1 dB. The extracted slice gives 16.41 dB (section 11): its gate loses less (section 7).
 
 ## 9. Replica
 
@@ -116,38 +142,64 @@ that the node between M1 and M3 takes, about 1 dB.
 
 ## 10. Figures on the schematic
 
-`signoff sim signoff/driver.toml sp --schematic --corner CORNER`, run on 2026-12-19 at 20:58, at each
-corner's own temperature (K and mu rows also run at -40, 27 and 125 C; their least values are in section 12):
+`signoff sim signoff/driver.toml sp --schematic --corner CORNER`, run on 2026-12-19 at 21:31 with the
+tanks of benches/tanks.spice (tuned on the extracted slice), at each corner's own temperature:
 
 | corner | gain_db | k_min | mu_min | kcm_min | mucm_min | iq_ma |
 |---|---|---|---|---|---|---|
-| tt | 14.89 | 8.81 | 1.023 | 3.78 | 1.023 | 8.03 |
-| ss_hot | 12.44 | 10.08 | 1.019 | 5.01 | 1.020 | 8.00 |
-| ff_cold | 16.15 | 7.57 | 1.027 | 3.13 | 1.028 | 8.07 |
+| tt | 14.70 | 8.81 | 1.023 | 3.83 | 1.023 | 8.03 |
+| ss_hot | 12.47 | 10.10 | 1.020 | 5.06 | 1.020 | 8.00 |
+| ff_cold | 15.68 | 7.59 | 1.027 | 3.17 | 1.028 | 8.07 |
 
-## 11. Large-signal outlook (no row judged yet)
+## 11. Figures on the extracted slice
 
-`make probes CORNER=... VS=...` runs benches/probe_swing.sp: one transient at one drive, 24 cycles
-to settle and 8 measured. It is not the pwr bench: it finds no 1 dB point and judges nothing.
+`signoff run signoff/driver.toml` on commit 0f8c1fc, 2026-12-19 21:25: SIGNOFF OPEN; lock, drc, lvs
+and pex pass. Rows of the specification (the least over -40, 27 and 125 C for K and mu):
 
-| corner | VS (V) | pout_dbm | vds3_max (V) | drain min to max (V) |
-|---|---|---|---|---|
-| tt | 0.2 | 7.24 | 4.21 | 0.95 to 5.70 |
-| ff_cold | 0.2 | 8.09 | 4.72 | 0.86 to 6.42 |
-| ss_hot | 0.05 | -6.32 | | |
-| ss_hot | 0.1 | -0.36 | | |
-| ss_hot | 0.3 | 7.74 | 4.13 | 0.77 to 5.48 |
-| ss_hot | 0.5 | 9.50 | 4.61 | 0.40 to 6.07 |
+| corner | gain_db | k_min | mu_min | kcm_min (stretch) | mucm_min (stretch) |
+|---|---|---|---|---|---|
+| tt | 16.41 | 10.35 | 1.040 | 1.74 | 1.040 |
+| ss_hot | 13.83 | 3.71 | 1.036 | 1.96 | 1.036 |
+| ff_cold | 17.72 | 2.32 | 1.044 | 1.52 | 1.044 |
+
+- gain (12 to 20 dB), k (at least 1) and mu (at least 1) are met at every corner.
+- K and mu are measured at the one bias that the ibias port gives (8 mA); per code 0 to 31 they
+  arrive with the DAC.
+- The least mu lies at 0.1 GHz at every point, where the output is nearly lossless; Rt sets it.
+- Area: 12592 um2 (103.6 um x 121.1 um).
+
+What the layout changed, from the runs of its second round (same day):
+- Before the common-mode network and the vss star, the extracted slice gave kcm_min 0.70 and
+  mucm_min 0.69 (tt, -40 C). The shared vss metal between the output's return and M1/M2's sources
+  coupled the common mode back to the gates: with those resistors scaled by 0.001 kcm_min rose to 2.45.
+- The gate's feed through the generator's thin ring cost 3.7 dB at ss_hot once Ccm loaded the gate;
+  straps on both sides of each ring brought the gate wiring from 24 ohm to 0.9 ohm.
+
+## 12. Large-signal outlook (no row judged yet)
+
+`make probes CORNER=... VS=... NETLIST=build/extracted/driver_slice.spice` runs benches/probe_swing.sp
+on the extracted slice: one transient at one drive, 24 cycles to settle and 8 measured. It is not the
+pwr bench: it finds no 1 dB point and judges nothing. Run on 2026-12-19 at 21:28.
+
+| corner | VS (V) | pout_dbm | vds3_max (V) | vdg3_max (V) | drain min to max (V) |
+|---|---|---|---|---|---|
+| ss_hot | 0.02 | -13.17 | 2.27 | | |
+| ss_hot | 0.10 | 0.73 | 3.01 | | |
+| ss_hot | 0.15 | 4.09 | 3.45 | | |
+| ss_hot | 0.20 | 6.18 | 3.82 | 2.73 | 1.07 to 5.08 |
+| ss_hot | 0.25 | 7.46 | 4.10 | | |
+| ss_hot | 0.30 | 8.31 | 4.31 | 3.29 | 0.64 to 5.67 |
+| tt | 0.20 | 8.06 | 4.46 | 3.46 | 0.79 to 5.97 |
+| ff_cold | 0.20 | 9.01 | 5.06 | 4.12 | 0.64 to 6.80 |
+| ff_cold | 0.30 | 10.42 | 5.61 | 4.74 | 0.24 to 7.45 |
 
 What it shows:
-- At ss_hot the output is 1.4 dB below the small-signal line at VS = 0.3 V (+7.7 dBm): OP1dB there
-  is about +7 dBm, short of the specification's +8 dBm.
-- M3's drain-source voltage is above the specification's 3.6 V at +7.2 to +8.1 dBm at every corner: the weak
-  bypass of section 5 leaves the stack sharing little of the swing.
-- A smaller Cb shares the swing but costs up to 4 dB of gain (section 5), and the gain at ss_hot
-  has 0.7 dB to spare. The rows gain, op1db and device_stress pull apart here; the pwr bench and
-  the sizing tool take this up. Rows op1db and device_stress stay on signoff/pending.
-
-## 12. Figures on the extracted slice
-
-Filled from the signoff run of section 12's run name.
+- At ss_hot the output falls below the small-signal line (-13.17 dBm at 0.02 V, +20 dB per decade of VS)
+  by 0.65 dB at 0.20 V and 1.31 dB at 0.25 V: OP1dB there is about +6.9 dBm, short of the
+  specification's +8 dBm.
+- M3's drain-source voltage passes the specification's 3.6 V near +5 dBm at ss_hot; at +8 to +9 dBm
+  it is 4.5 V at tt and 5.1 V at ff_cold. The weak bypass of section 5 leaves the stack sharing
+  little of the swing.
+- A smaller Cb shares the swing but cost 4.0 dB of gain on the first sizes (section 5); the gain at
+  ss_hot has 1.8 dB to spare on the extracted slice. The rows op1db and device_stress stay on
+  signoff/pending; the pwr bench and the sizing tool take them up.
