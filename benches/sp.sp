@@ -51,6 +51,7 @@ F2b p2 0 E2b 0.5
 .csparam itargetv={itarget}
 .csparam rdm={rload}
 .csparam rcm={rload/4}
+.csparam nrep_v={nrep}
 
 * The operating point of the extracted slice needs gmin stepping, which once landed on a false
 * solution (1.8 A from vdd, vcas at -1.9e17 V) after an element changed. A 1 Tohm shunt on every
@@ -111,5 +112,4 @@ sp lin 1 $&f0v $&f0v
 let Rbase = rcm
 wrs2p sp_cm_f0.s2p
 .endc
-.csparam nrep_v={nrep}
 .end

@@ -80,3 +80,18 @@ def test_missing_tank_file_is_an_error(tmp_path):
     code, log = kit.run_ngspice(kit.bench_deck("sp.sp", "tt", root=tmp_path / "root"), tmp_path / "run")
     assert code != 0
     assert "Could not find include file" in log and "tanks.spice" in log
+
+
+@pytest.mark.parametrize("after, says", [
+    ("alter Rib = 1e12", "after the input tank was taken out"),
+    ("alter V2 z0 = $&rcm", "after the ports turned to common mode"),
+])
+def test_moved_operating_point_stops_the_run(tmp_path, after, says):
+    """The deck's guard: where the bias moves between the gain run and a stability sweep (here
+    the replica's feed is halved in a copy of the deck), ngspice stops with an error line."""
+    deck = kit.bench_deck("sp.sp", "tt")
+    assert deck.count(after + "\n") == 1
+    deck = deck.replace(after + "\n", after + "\nalter Ib dc = 50e-6\n")
+    code, log = kit.run_ngspice(deck, tmp_path)
+    assert code != 0
+    assert f"Error: the operating point moved {says}" in log
