@@ -52,7 +52,7 @@ test: venv netlists layout
 signoff:
 	signoff run $(CONFIG)
 
-# The sizing's probes (docs/sizing.md), at one corner: make probes CORNER=ss_hot VS=0.3.
+# The sizing's probes (the sizing notes), at one corner: make probes CORNER=ss_hot VS=0.3.
 # Each prints 'name = value' and judges nothing. The corner's models, temperature and vdd replace
 # the decks' own tt lines in a copy under build/probes/.
 PROBES := benches/cgd.sp benches/probe_drain.sp benches/probe_gate.sp benches/probe_swing.sp

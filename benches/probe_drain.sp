@@ -1,5 +1,5 @@
 Drain probe: admittance of each drain node at f0, tanks out, load on the taps
-* For the sizing (docs/sizing.md section 6): the drain's capacitance and resistance per side,
+* For the sizing (the sizing notes, section 6): the drain's capacitance and resistance per side,
 * with the gates at AC ground and 50 ohm on each tap, and l_out = 1 / (w0^2 * C).
 * Run from the project's root: make probes
 .param f0=1.75e9 vdd=3.3 itarget=8e-3 nrep=40 ibq='itarget/(2*nrep)'

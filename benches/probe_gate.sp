@@ -1,5 +1,5 @@
 Gate probe: admittance of each gate at f0 with the output tank, and the ratios of the stack
-* For the sizing (docs/sizing.md sections 5 and 7): the gate's capacitance and resistance per
+* For the sizing (the sizing notes, sections 5 and 7): the gate's capacitance and resistance per
 * side, l_in = 1 / (w0^2 * C), the drain's and M1 drain's swing per gate volt, and the share of
 * the drain swing on the cascode gate.
 * Run from the project's root: make probes

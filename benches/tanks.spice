@@ -1,5 +1,5 @@
 * Tank inductors of the benches, per side.
-* Hand-written from docs/sizing.md for now; `henbit size driver` will generate this file.
+* Hand-written from the sizing notes for now; `henbit size driver` will generate this file.
 * l_out: output tank from each drain to vdd, resonating the drain node at f0.
 * l_in: input tank standing for the predriver's, resonating the gate node at f0.
 .param l_out=14.3n

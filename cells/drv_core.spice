@@ -1,5 +1,5 @@
 * drv_core: differential gm pair M1/M2 with cascodes M3/M4 and cross-coupled C_N.
-* Hand-written; docs/sizing.md gives each size, cells/sizes.tcl holds the same numbers.
+* Hand-written; the sizing notes give each size, cells/sizes.tcl holds the same numbers.
 * Ports: d1 d2 cascode drains (outp outn); g1 g2 gates of the pair (inp inn);
 * x1 x2 drains of M1/M2, which are the cascode sources; c1 c2 cascode gates; vss.
 * C_N runs from each gate to the opposite M1/M2 drain (architecture section 1.3);

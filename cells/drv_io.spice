@@ -1,5 +1,5 @@
 * drv_io: gate bias resistors, output tap divider, tap resistors and cascode gate bias.
-* Hand-written; docs/sizing.md gives each size, cells/sizes.tcl holds the same numbers.
+* Hand-written; the sizing notes give each size, cells/sizes.tcl holds the same numbers.
 * Ports: d1 d2 drains (outp outn); rfp rfn tap outputs; g1 g2 gates (inp inn);
 * vb bias line from the replica; c1 c2 cascode gates; vdd vss.
 * rppd bodies sit on the substrate, so their third node is vss.
@@ -17,16 +17,16 @@ XRT1 rfp vss vss rppd w=1u l=9.5u b=0
 XRT2 rfn vss vss rppd w=1u l=9.5u b=0
 * Common-mode damping at the gates: Ccm from each gate to mcm, Rcm from mcm to vss. The
 * differential signal leaves mcm at AC ground and sees only Ccm; the common mode, which the
-* cross-coupled C_N feeds back with twice Cgd, is loaded by Rcm (docs/sizing.md section 7)
+* cross-coupled C_N feeds back with twice Cgd, is loaded by Rcm (the sizing notes, section 7)
 XCM1 g1 mcm cap_cmim w=21.6u l=21.6u
 XCM2 g2 mcm cap_cmim w=21.6u l=21.6u
 XRCM mcm vss vss rppd w=10u l=2.2u b=0
 * Cascode gate bias: divider to vcas, a feed resistor per side, and a bypass per side that
 * leaves part of the drain swing on the cascode gate (design review DR-3)
-XRDT vdd vcas vss rppd w=1u l=35u b=0
-XRDB vcas vss vss rppd w=1u l=93u b=0
-XRC1 vcas c1 vss rppd w=1u l=38u b=0
-XRC2 vcas c2 vss rppd w=1u l=38u b=0
+XRDT vdd vcas vss rppd w=2u l=10.6u b=0
+XRDB vcas vss vss rppd w=2u l=28.5u b=0
+XRC1 vcas c1 vss rppd w=1u l=3.8u b=0
+XRC2 vcas c2 vss rppd w=1u l=3.8u b=0
 XCB1 c1 vss cap_cmim w=40u l=40u
 XCB2 c2 vss cap_cmim w=40u l=40u
 .ends drv_io

@@ -1,4 +1,4 @@
-# Sizes of the driver slice, from the hand calculation in docs/sizing.md.
+# Sizes of the driver slice, from the hand calculation in the sizing notes.
 # Hand-written for now; `henbit size driver` generates this file later.
 # Lengths in um. The SPICE netlists in cells/ carry the same numbers; tests/test_sizes.py
 # holds the two equal.
@@ -34,12 +34,12 @@ set rcm_w 10.0
 set rcm_l 2.2
 
 # Cascode gate bias: rppd divider vdd-vcas-vss, a feed resistor and a bypass per side
-set rdt_w 1.0
-set rdt_l 35.0
-set rdb_w 1.0
-set rdb_l 93.0
+set rdt_w 2.0
+set rdt_l 10.6
+set rdb_w 2.0
+set rdb_l 28.5
 set rc_w 1.0
-set rc_l 38.0
+set rc_l 3.8
 set cb_side 40.0
 
 # Replica: fingers of M1's own width and length, diode-connected

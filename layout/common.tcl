@@ -102,6 +102,13 @@ proc label_port {name layer x y {index 0}} {
     select clear
 }
 
+# A label that names an inner net, for the benches' probes; no port.
+proc label_net {name layer x y} {
+    set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    select clear
+}
+
 # Generator settings of every nmos here: no port labels (the slice labels its own ports), one
 # gate ring per device, no guard ring of its own (one ring surrounds the whole nmos group), no
 # gate vias, and drain and source vias on opposite halves of the fingers: Metal2 plates then

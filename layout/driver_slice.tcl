@@ -100,17 +100,22 @@ proc plan_caps {} {
     global fp
     set fp(bus_y0) [expr {$fp(yt) + 0.8}]
     set fp(bus_y1) [expr {$fp(bus_y0) + 3.0}]
-    set fp(y_r1) [expr {$fp(bus_y1) + 1.0}]
-    set fp(x_c2) [expr {0.6 + $fp(p1) + 0.6 + $fp(p2) / 2.0}]
-    set fp(x_rf) [expr {0.6 + $fp(p1) + 0.3}]
+    # The first cap row starts above the bus, or above C_N where a large C_N reaches higher.
+    set fp(y_r1) [expr {max($fp(bus_y1) + 1.0, $fp(y_cnb) + $fp(pcn) + 1.0)}]
+    # C1's inner edge sits 0.6 um from the axis, or farther out where a wide axis column pushes
+    # the output stack out: C1's outer edge then stays 4.2 um past the stack's centre, which
+    # keeps the stack's TopMetal1 1.64 um from the tap's.
+    set fp(x_c1) [expr {max(0.6, $fp(xs) - $fp(d3) + 6.5 - $fp(p1))}]
+    set fp(x_c2) [expr {$fp(x_c1) + $fp(p1) + 0.6 + $fp(p2) / 2.0}]
+    set fp(x_rf) [expr {$fp(x_c1) + $fp(p1) + 0.3}]
     set fp(y_rf) [expr {$fp(y_r1) - 1.8}]
     set fp(x_rt) [expr {$fp(x_c2) + $fp(p2) / 2.0 + 1.62}]
     set fp(y_rt) [expr {$fp(y_r1) + $fp(p2) / 2.0}]
     require_fit [expr {$fp(half_dev_rt) < $fp(p2) / 2.0}] "Rt is longer than C2"
     # Between the rows, room for a vss strip 0.6 um clear of C1's plate (the tap).
     set fp(y_r2) [expr {$fp(y_r1) + max($fp(p1) + 1.6, $fp(p2) + 1.0)}]
-    set fp(x_xc) [expr {max(0.6 + $fp(p1) / 2.0, $fp(xs) - $fp(d3) + 2.3)}]
-    require_fit [expr {$fp(x_xc) + 2.0 <= min(0.6 + $fp(p1) - 0.8, $fp(xs) + $fp(d3) - 0.3)}] \
+    set fp(x_xc) [expr {max($fp(x_c1) + $fp(p1) / 2.0, $fp(xs) - $fp(d3) + 2.3)}]
+    require_fit [expr {$fp(x_xc) + 2.0 <= min($fp(x_c1) + $fp(p1) - 0.8, $fp(xs) + $fp(d3) - 0.3)}] \
         "C1 does not reach over the output bus"
     set fp(x_cl) [expr {0.6 + $fp(pb) + 0.6 + 0.82}]
 }
@@ -234,6 +239,12 @@ proc label_slice {} {
     label_port rfp m5 [expr {-$fp(x_rf)}] $fp(y_rf) 7
     label_port rfn m5 $fp(x_rf) $fp(y_rf) 8
     label_port ibias m2 -0.3 $fp(y_rb) 9
+    # Inner nets of the stacks: the x plates between M1 and M3, and the cascode gates' runs
+    set yx [expr {$fp(y1c) + $fp(h1) + $fp(row_gap) / 2.0}]
+    label_net x1 m2 [expr {-$fp(xs)}] $yx
+    label_net x2 m2 $fp(xs) $yx
+    label_net c1 m3 [expr {-$fp(x_cs)}] $fp(y3c)
+    label_net c2 m3 $fp(x_cs) $fp(y3c)
 }
 
 proc build_driver_slice {} {

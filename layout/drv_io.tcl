@@ -53,7 +53,7 @@ proc draw_cm_network {} {
 proc draw_caps {} {
     global fp
     foreach s {-1 1} {
-        place_cell dev_c1 [expr {$s * (0.6 + $fp(p1) / 2.0)}] [expr {$fp(y_r1) + $fp(p1) / 2.0}]
+        place_cell dev_c1 [expr {$s * ($fp(x_c1) + $fp(p1) / 2.0)}] [expr {$fp(y_r1) + $fp(p1) / 2.0}]
         place_cell dev_c2 [expr {$s * $fp(x_c2)}] [expr {$fp(y_r1) + $fp(p2) / 2.0}]
         place_cell dev_cb [expr {$s * (0.6 + $fp(pb) / 2.0)}] [expr {$fp(y_r2) + $fp(pb) / 2.0}]
         draw_vss_sheet $s
@@ -81,7 +81,7 @@ proc draw_tap_node {s} {
     global fp
     set x $fp(x_rf)
     set y $fp(y_rf)
-    set c1out [expr {0.6 + $fp(p1)}]
+    set c1out [expr {$fp(x_c1) + $fp(p1)}]
     paint_rect m5 [expr {$s * ($c1out - 1.6)}] $y [expr {$s * $c1out}] [expr {$fp(y_r1) + 0.1}]
     paint_via_at 5 6 [expr {$s * $x}] $y 1.64
     set c2in [expr {$fp(x_c2) - $fp(p2) / 2.0 + 0.8}]

@@ -20,15 +20,24 @@ def model_lines(corner):
             f".lib {MODELS}/cornerCAP.lib cap_{cap}", f".temp {temp}"]
 
 
-def run_ngspice(deck_text, folder, timeout_s=300):
-    """Write DECK_TEXT to FOLDER/deck.sp, run ngspice there with the kit's start-up file, return (exit, log)."""
+def prepare_run(deck_text, folder):
+    """FOLDER with DECK_TEXT as deck.sp and the kit's ngspice start-up file beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck_text)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=timeout_s)
+    return folder
+
+
+def ngspice_env():
+    return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+
+
+def run_ngspice(deck_text, folder, timeout_s=300):
+    """Run DECK_TEXT in ngspice in FOLDER; (exit status, log)."""
+    folder = prepare_run(deck_text, folder)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=ngspice_env(), capture_output=True,
+                          text=True, timeout=timeout_s)
     return done.returncode, done.stdout + done.stderr
 
 

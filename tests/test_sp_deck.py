@@ -63,7 +63,7 @@ def test_stability_runs_have_no_input_tank(tt_run):
     _, s_dm, _ = read_s2p(folder / "sp_dm_f0.s2p")
     c_with = input_admittance(s_gain[0], z0).imag / (2 * math.pi * F0)
     c_without = input_admittance(s_dm[0], z0).imag / (2 * math.pi * F0)
-    # Differential input capacitance: half the 1.40 pF a side of docs/sizing.md section 7.
+    # Differential input capacitance: half the 1.40 pF a side of the sizing notes, section 7.
     assert 0.55e-12 < c_without < 0.85e-12
     assert abs(c_with) < 0.1 * c_without
 

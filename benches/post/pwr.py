@@ -1,0 +1,330 @@
+"""Post script of the power sweep bench (benches/pwr.sp)."""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+MEASURED_CYCLES = 4
+SMALL_SIGNAL_BELOW_DB = 20.0
+STRESS_PAST_DB = 3.0
+# Spectral lines are searched up to this harmonic of f0.
+SPUR_HARMONICS = 5
+
+# RF-path transistors: drain, gate and source vectors; None is vss, the bench's ground.
+STACK = (
+    ("M1", "v(xdut.x1)", "v(inp)", None),
+    ("M2", "v(xdut.x2)", "v(inn)", None),
+    ("M3", "v(outp)", "v(xdut.c1)", "v(xdut.x1)"),
+    ("M4", "v(outn)", "v(xdut.c2)", "v(xdut.x2)"),
+)
+# Drains of the top devices of the stacks, against the substrate (vss)
+TOP_DRAINS = ("v(outp)", "v(outn)")
+INPUTS = (("inp", "v(inp)", "i(vinp)"), ("inn", "v(inn)", "i(vinn)"))
+VECTORS = ("time", "v(src)", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(outp)", "v(outn)", "v(rfp)",
+           "v(rfn)", "v(vdd)", "i(vdd)", "i(lop)", "i(lon)", "v(xdut.x1)", "v(xdut.x2)", "v(xdut.c1)",
+           "v(xdut.c2)")
+
+
+class Fault(Exception):
+    """A run that cannot give a figure; the message says which part and why."""
+
+
+# Raw data
+
+def read_raw(path):
+    """The vectors of an ngspice binary raw file of one real plot, by lower-case name."""
+    if not os.path.isfile(path):
+        raise Fault(f"{path}: missing")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    if not data:
+        raise Fault(f"{path}: empty")
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise Fault(f"{path}: garbled (no binary data section)")
+    head = data[:marker].decode("ascii", errors="replace").split("\n")
+    try:
+        fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in head if ":" in line}
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        flags = fields["Flags"]
+        start = head.index("Variables:") + 1
+        names = [head[start + k].split()[1].lower() for k in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise Fault(f"{path}: garbled header") from None
+    if flags != "real":
+        raise Fault(f"{path}: flags '{flags}', not one real plot")
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 2 or len(body) != 8 * count * points:
+        raise Fault(f"{path}: {len(body)} bytes of data, not {count} vectors of {points} points")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: values[:, k] for k, name in enumerate(names)}
+
+
+def read_plan(path):
+    """(levels, settle, measure) cycles from the deck's plan file."""
+    if not os.path.isfile(path):
+        raise Fault(f"{path}: missing")
+    words = open(path).read().split()
+    try:
+        if len(words) != 6 or words[0::2] != ["levels", "settle", "measure"]:
+            raise ValueError
+        levels, settle, measure = (int(float(word)) for word in words[1::2])
+    except ValueError:
+        raise Fault(f"{path}: garbled, not 'levels N settle N measure N'") from None
+    if levels < 2 or settle < 1 or measure != MEASURED_CYCLES:
+        raise Fault(f"{path}: {levels} levels, {settle} settle and {measure} measured cycles "
+                    f"(at least 2 levels and 1 settle cycle, and {MEASURED_CYCLES} measured cycles)")
+    return levels, settle, measure
+
+
+def check_vectors(data, path):
+    for name in VECTORS:
+        if name not in data:
+            raise Fault(f"{path}: vector {name} missing")
+        if not np.all(np.isfinite(data[name])):
+            raise Fault(f"{path}: vector {name} holds NaN or infinite values")
+    if np.any(np.diff(data["time"]) < 0):
+        raise Fault(f"{path}: time runs backwards")
+
+
+# Fourier over whole cycles
+
+def fourier(t, y, f, t0, t1):
+    """Complex amplitude at F of the piecewise-linear curve through (T, Y) over [T0, T1].
+
+    The integral is exact for straight segments, so the simulator's own time points are used
+    as they are, without resampling.
+    """
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    keep = np.concatenate([[True], np.diff(tt) > 0])
+    tt, yy = tt[keep], yy[keep]
+    w = 2 * math.pi * f
+    ea, eb = np.exp(-1j * w * tt[:-1]), np.exp(-1j * w * tt[1:])
+    slope = np.diff(yy) / np.diff(tt)
+    integral = (yy[1:] * eb - yy[:-1] * ea) / (-1j * w) + slope * (eb - ea) / w ** 2
+    return 2 * integral.sum() / (t1 - t0)
+
+
+def mean(t, y, t0, t1):
+    """Mean of the piecewise-linear curve through (T, Y) over [T0, T1]."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2) / (t1 - t0))
+
+
+def spur_dbc(t, y, f0, t0, t1):
+    """Largest line between the harmonics of F0 over [T0, T1], in dB below the fundamental."""
+    cycles = int(round((t1 - t0) * f0))
+    fundamental = abs(fourier(t, y, f0, t0, t1))
+    if fundamental == 0:
+        raise Fault("no fundamental to refer the spectral lines to")
+    lines = [abs(fourier(t, y, k * f0 / cycles, t0, t1))
+             for k in range(1, SPUR_HARMONICS * cycles) if k % cycles]
+    return 20 * math.log10(max(max(lines), 1e-30 * fundamental) / fundamental)
+
+
+# One drive level
+
+def window(level, plan, f0):
+    """Start and end of the measured cycles of LEVEL (from 0)."""
+    _, settle, measure = plan
+    end = (level + 1) * (settle + measure) / f0
+    return end - measure / f0, end
+
+
+def check_covers(t, level, t1, f0):
+    if t[-1] < t1 - 1e-3 / f0:
+        raise Fault(f"level {level + 1}: the run ends at {t[-1]:.4g} s, before its measured cycles end at {t1:.4g} s")
+
+
+def peak_stress(data, selection):
+    """(largest |V| of drain-source, drain-gate or gate-source, device, kind) over SELECTION."""
+    def volts(name):
+        return 0.0 if name is None else data[name][selection]
+    worst = (-1.0, "", "")
+    for device, drain, gate, source in STACK:
+        for kind, value in (("drain-source", volts(drain) - volts(source)),
+                            ("drain-gate", volts(drain) - volts(gate)),
+                            ("gate-source", volts(gate) - volts(source))):
+            peak = float(np.max(np.abs(value)))
+            if peak > worst[0]:
+                worst = (peak, device, kind)
+    return worst
+
+
+def measure_level(data, level, plan, f0, rload):
+    """Figures of one drive level over its measured cycles."""
+    t = data["time"]
+    t0, t1 = window(level, plan, f0)
+    check_covers(t, level, t1, f0)
+    selection = (t >= t0) & (t <= t1)
+    if np.count_nonzero(selection) < 16 * MEASURED_CYCLES:
+        raise Fault(f"level {level + 1}: too few time points in its measured cycles")
+
+    def phasor(name):
+        return fourier(t, data[name], f0, t0, t1)
+
+    v_src = phasor("v(src)")
+    v_in = phasor("v(inp)") - phasor("v(inn)")
+    vout_wave = data["v(rfp)"] - data["v(rfn)"]
+    v_out = fourier(t, vout_wave, f0, t0, t1)
+    if abs(v_src) == 0 or abs(v_in) == 0 or abs(v_out) == 0:
+        raise Fault(f"level {level + 1}: no drive or no output at f0")
+    p_in = abs(v_src) ** 2 / (8 * rload)
+    p_out = abs(v_out) ** 2 / (2 * rload)
+    cin = {}
+    for side, v_name, i_name in INPUTS:
+        admittance = phasor(i_name) / phasor(v_name)
+        cin[side] = admittance.imag / (2 * math.pi * f0)
+    p_dc = -mean(t, data["v(vdd)"] * data["i(vdd)"], t0, t1)
+    itail = -mean(t, data["i(lop)"] + data["i(lon)"], t0, t1)
+    stress, device, kind = peak_stress(data, selection)
+    vdb = max(float(np.max(data[name][selection])) for name in TOP_DRAINS)
+    spur = max(spur_dbc(t, wave, f0, t0, t1) for wave in (vout_wave, data["v(outp)"], data["v(outn)"]))
+    return {
+        "pin_dbm": 10 * math.log10(p_in / 1e-3),
+        "pout_dbm": 10 * math.log10(p_out / 1e-3),
+        "phase_deg": math.degrees(np.angle(v_out / v_in)),
+        "cin_inp": cin["inp"],
+        "cin_inn": cin["inn"],
+        "eff_pct": 100 * p_out / p_dc if p_dc > 0 else float("nan"),
+        "itail_ma": 1e3 * itail,
+        "stress_v": stress,
+        "stress_at": f"{device} {kind}",
+        "vdb_v": vdb,
+        "spur_dbc": spur,
+    }
+
+
+# The sweep
+
+def interpolate(pin, values, at):
+    """VALUES at drive AT, straight between the two levels around it."""
+    return float(np.interp(at, pin, values))
+
+
+def find_op1db(pin, gain):
+    """(drive, output power) where the gain first falls 1 dB below the first level's."""
+    target = gain[0] - 1.0
+    for k in range(1, len(gain)):
+        if gain[k] <= target:
+            share = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
+            drive = pin[k - 1] + share * (pin[k] - pin[k - 1])
+            return drive, drive + target
+    raise Fault(f"no 1 dB point within the list: the gain at the last level, {pin[-1]:.2f} dBm, is "
+                f"{gain[0] - gain[-1]:.2f} dB below small signal")
+
+
+def largest_up_to(pin, values, limit):
+    """Largest of VALUES over the levels up to drive LIMIT, with the value at LIMIT itself."""
+    inside = [value for p, value in zip(pin, values) if p <= limit]
+    return max(inside + [interpolate(pin, values, limit)])
+
+
+def sweep_figures(levels):
+    """The bench's figures from the per-level figures, in drive order."""
+    pin = np.array([level["pin_dbm"] for level in levels])
+    if np.any(np.diff(pin) <= 0):
+        raise Fault("the drive levels do not rise")
+    pout = np.array([level["pout_dbm"] for level in levels])
+    gain = pout - pin
+    drive_1db, op1db = find_op1db(pin, gain)
+    if pin[0] > drive_1db - SMALL_SIGNAL_BELOW_DB:
+        raise Fault(f"the first level, {pin[0]:.2f} dBm, is not {SMALL_SIGNAL_BELOW_DB:g} dB below the "
+                    f"OP1dB drive {drive_1db:.2f} dBm, so its gain is no small-signal gain")
+    stress_limit = drive_1db + STRESS_PAST_DB
+    if pin[-1] < stress_limit:
+        raise Fault(f"device stress needs drives up to {stress_limit:.2f} dBm, {STRESS_PAST_DB:g} dB past "
+                    f"the OP1dB drive of this run, but the last level is {pin[-1]:.2f} dBm "
+                    f"(review case R2-3)")
+
+    phase = np.degrees(np.unwrap(np.radians([level["phase_deg"] for level in levels])))
+    ampm = largest_up_to(pin, np.abs(phase - phase[0]), drive_1db)
+    changes = []
+    for side in ("cin_inp", "cin_inn"):
+        cin = np.array([level[side] for level in levels])
+        if cin[0] <= 0:
+            raise Fault(f"{side[4:]}: the small-signal input is not capacitive ({cin[0]:.4g} F)")
+        changes.append(largest_up_to(pin, 100 * np.abs(cin - cin[0]) / cin[0], drive_1db))
+    efficiency = np.array([level["eff_pct"] for level in levels])
+    if not np.all(np.isfinite(efficiency)):
+        raise Fault("no DC power drawn from vdd at some level")
+    return {
+        "op1db_dbm": op1db,
+        "cin_change_pct": max(changes),
+        "ampm_deg": ampm,
+        "vds_peak_v": largest_up_to(pin, [level["stress_v"] for level in levels], stress_limit),
+        "vdb_peak_v": largest_up_to(pin, [level["vdb_v"] for level in levels], stress_limit),
+        "spur_dbc": max(level["spur_dbc"] for level in levels),
+        "drain_eff_pct": interpolate(pin, efficiency, drive_1db),
+        "gain_expansion_db": max(0.0, float(np.max(gain - gain[0]))),
+        "gain_small_db": gain[0],
+        "pin_op1db_dbm": drive_1db,
+        "itail_op1db_ma": interpolate(pin, [level["itail_ma"] for level in levels], drive_1db),
+    }
+
+
+def measure_run(folder, f0, rload):
+    """(per-level figures, sweep figures) of the run in FOLDER."""
+    plan = read_plan(os.path.join(folder, "pwr_plan.txt"))
+    path = os.path.join(folder, "pwr.raw")
+    data = read_raw(path)
+    check_vectors(data, path)
+    last = plan[0] - 1
+    check_covers(data["time"], last, window(last, plan, f0)[1], f0)
+    levels = [measure_level(data, level, plan, f0, rload) for level in range(plan[0])]
+    return levels, sweep_figures(levels)
+
+
+def positive_number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise Fault(f"{what} = {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise Fault(f"{what} = {value:g} is not positive")
+    return value
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(description="Figures of the power sweep bench from its raw file.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--f0", default=os.environ.get("SIGNOFF_F0"), help="carrier in Hz (default: $SIGNOFF_F0)")
+    parser.add_argument("--rload", default=os.environ.get("SIGNOFF_RLOAD"),
+                        help="differential load and source impedance in ohm (default: $SIGNOFF_RLOAD)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        raise Fault("no run folder: give --dir or set SIGNOFF_DIR")
+    args.f0 = positive_number(args.f0, "f0")
+    args.rload = positive_number(args.rload, "rload")
+    return args
+
+
+def main(argv=None):
+    try:
+        args = parse_args(argv)
+        levels, figures = measure_run(args.dir, args.f0, args.rload)
+    except Fault as fault:
+        print(f"pwr post: {fault}", file=sys.stderr)
+        return 1
+    for name in ("op1db_dbm", "cin_change_pct", "ampm_deg", "vds_peak_v", "vdb_peak_v", "spur_dbc",
+                 "drain_eff_pct", "gain_expansion_db", "gain_small_db", "pin_op1db_dbm", "itail_op1db_ma"):
+        print(f"{name} = {figures[name]:.6g}")
+    print("# level pin_dbm pout_dbm gain_db phase_deg cin_inp_ff cin_inn_ff itail_ma stress_v spur_dbc",
+          file=sys.stderr)
+    for k, level in enumerate(levels):
+        print(f"# {k + 1} {level['pin_dbm']:.2f} {level['pout_dbm']:.2f} "
+              f"{level['pout_dbm'] - level['pin_dbm']:.3f} {level['phase_deg']:.2f} {1e15 * level['cin_inp']:.1f} "
+              f"{1e15 * level['cin_inn']:.1f} {level['itail_ma']:.3f} {level['stress_v']:.3f} ({level['stress_at']}) "
+              f"{level['spur_dbc']:.1f}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+Power sweep bench of driver_slice: OP1dB, Cin change, AM-PM, device stress and efficiency at f0
+* One transient whose drive steps through a fixed list of levels; benches/post/pwr.py reads pwr.raw
+* and prints the figures. Ideal elements live only here: sources, baluns, DC blocks, the load and
+* the tanks.
+
+.param f0=1.75e9 q_tank=10 rload=100 itarget=8e-3 vdd=3.3
+* Replica ratio, as in benches/sp.sp: each side carries about 40 times ibias, scaled once below.
+.param nrep=40
+.param rin_tank='2*3.14159265358979*f0*l_in/q_tank'
+.param rout_tank='2*3.14159265358979*f0*l_out/q_tank'
+.include $ROOT/benches/tanks.spice
+
+* Drive levels: available power of the 100 ohm differential source, dBm. The list spans the gain
+* window of the specification (12 to 20 dB) from 20 dB below the least OP1dB drive to 3 dB past
+* the greatest (the sizing notes, section 13).
+.param p1=-35 p2=-25 p3=-18 p4=-14 p5=-12 p6=-10.5 p7=-9.5 p8=-8.5 p9=-7.5 p10=-6.5
+.param p11=-5.5 p12=-4.5 p13=-3.5 p14=-2 p15=0 p16=3
+* Cycles a level is held before its 4 measured cycles: five time constants of the cascode gates'
+* common-mode bias network, the slowest that the drive moves (17.1 cycles at ss_hot; the sizing
+* notes, section 13).
+.param settle=90 measure=4
+* Levels simulated, from the first
+.param levels=16
+.param t_level='(settle+measure)/f0'
+.param t_edge='0.01/f0'
+
+Vdd vdd 0 {vdd}
+Ib vdd ibias {itarget/(2*nrep)}
+
+Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+
+* Output tank, per side: L to vdd with its series loss
+Lop outp op_r {l_out}
+Rop op_r vdd {rout_tank}
+Lon outn on_r {l_out}
+Ron on_r vdd {rout_tank}
+
+* Source: the carrier times a stepped envelope of open-circuit amplitude sqrt(8*rload*P). Each
+* step falls on a zero of the carrier, so the drive stays continuous.
+.func amp(p) {sqrt(8*rload*1e-3*pwr(10, p/10))}
+Venv env 0 pwl(0 {amp(p1)}
++ {1*t_level} {amp(p1)} {1*t_level+t_edge} {amp(p2)}
++ {2*t_level} {amp(p2)} {2*t_level+t_edge} {amp(p3)}
++ {3*t_level} {amp(p3)} {3*t_level+t_edge} {amp(p4)}
++ {4*t_level} {amp(p4)} {4*t_level+t_edge} {amp(p5)}
++ {5*t_level} {amp(p5)} {5*t_level+t_edge} {amp(p6)}
++ {6*t_level} {amp(p6)} {6*t_level+t_edge} {amp(p7)}
++ {7*t_level} {amp(p7)} {7*t_level+t_edge} {amp(p8)}
++ {8*t_level} {amp(p8)} {8*t_level+t_edge} {amp(p9)}
++ {9*t_level} {amp(p9)} {9*t_level+t_edge} {amp(p10)}
++ {10*t_level} {amp(p10)} {10*t_level+t_edge} {amp(p11)}
++ {11*t_level} {amp(p11)} {11*t_level+t_edge} {amp(p12)}
++ {12*t_level} {amp(p12)} {12*t_level+t_edge} {amp(p13)}
++ {13*t_level} {amp(p13)} {13*t_level+t_edge} {amp(p14)}
++ {14*t_level} {amp(p14)} {14*t_level+t_edge} {amp(p15)}
++ {15*t_level} {amp(p15)} {15*t_level+t_edge} {amp(p16)}
++ {16*t_level} {amp(p16)})
+Bsrc src 0 v = v(env) * sin(2 * 3.14159265358979 * f0 * time)
+Rsrc src p1 {rload}
+
+* Input: ideal 1:1 balun, DC blocks, the input tank to ground on the port side, and a 0 V
+* source in each input lead that gives the current into inp and inn
+E1a a1 0 p1 0 0.5
+E1b b1 0 p1 0 -0.5
+F1a p1 0 E1a -0.5
+F1b p1 0 E1b 0.5
+Cb1a a1 ka 10n
+Cb1b b1 kb 10n
+Vinp ka inp 0
+Vinn kb inn 0
+Lia a1 ia_r {l_in}
+Ria ia_r 0 {rin_tank}
+Lib b1 ib_r {l_in}
+Rib ib_r 0 {rin_tank}
+
+* Output: ideal 1:1 balun on rfp/rfn into the 100 ohm differential load
+E2a rfp 0 p2 0 0.5
+E2b rfn 0 p2 0 -0.5
+F2a p2 0 E2a -0.5
+F2b p2 0 E2b 0.5
+Rload p2 0 {rload}
+
+.csparam f0v={f0}
+.csparam itargetv={itarget}
+.csparam nrep_v={nrep}
+* tran gets the stop time through $&, with 6 digits: a quarter cycle more keeps the last level's
+* measured cycles inside the run
+.csparam t_stop={levels*t_level+0.25/f0}
+.csparam t_step={1/(64*f0)}
+.csparam settle_v={settle}
+.csparam measure_v={measure}
+.csparam levels_v={levels}
+
+* As in benches/sp.sp: a 1 Tohm shunt on every node steadies the extracted slice's operating point
+.option rshunt=1e12
+* KLU solves the extracted slice's matrix in about 60% of the time that the default solver takes
+.option klu
+.save v(src) v(inp) v(inn) i(Vinp) i(Vinn) v(outp) v(outn) v(rfp) v(rfn) v(vdd) i(Vdd) i(Lop) i(Lon)
++ v(xdut.x1) v(xdut.x2) v(xdut.c1) v(xdut.c2)
+
+.control
+set num_threads=1
+* Quiescent current: the sum through both tank inductors, with no RF drive
+op
+let ib_trim = itargetv / (2 * nrep_v) * itargetv / (-(i(Lop) + i(Lon)))
+alter Ib dc = $&ib_trim
+op
+let iq_ma = -1000*(i(Lop) + i(Lon))
+let idd_q = -i(Vdd)
+print iq_ma
+set idd_ref = $&idd_q
+* At most 64 steps a cycle; the post script integrates over the simulator's own time points
+tran $&t_step $&t_stop 0 $&t_step
+write pwr.raw
+echo "levels $&levels_v settle $&settle_v measure $&measure_v" > pwr_plan.txt
+* The transient starts from its own operating point: it must be the one just printed
+let idd_start = -i(Vdd)[0]
+if abs(idd_start - $idd_ref) > 0.01 * $idd_ref
+  echo "Error: the transient started from another operating point than the one printed"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,198 @@
+"""The power sweep deck with its post script: against ngspice's fourier, a linear stand-in worked by
+hand, settling, and memory on the extracted slice."""
+import math
+import re
+import subprocess
+import sys
+
+import pytest
+
+import kit
+
+sys.path.insert(0, str(kit.ROOT / "benches/post"))
+import pwr  # noqa: E402
+
+F0 = 1.75e9
+W0 = 2 * math.pi * F0
+RLOAD = 100.0
+DECK = (kit.ROOT / "benches/pwr.sp").read_text()
+SETTLE = int(re.search(r"^\.param settle=(\d+)", DECK, re.M).group(1))
+LIST = [float(value) for value in re.findall(r"\bp\d+=(-?[\d.]+)", DECK)]
+EXTRACTED = kit.ROOT / "build/extracted/driver_slice.spice"
+# A drive past the OP1dB drive at every corner, where the drive moves the bias most
+SETTLE_LEVEL = -3.5
+
+
+def run_deck(folder, corner, cells=kit.ROOT / "cells/driver_slice.spice", params="", after_write=()):
+    text = kit.bench_deck("pwr.sp", corner, cells=cells, extra=[f".param {params}"] if params else ())
+    for line in reversed(after_write):
+        text = text.replace("write pwr.raw\n", f"write pwr.raw\n{line}\n")
+    code, log = kit.run_ngspice(text, folder, timeout_s=3600)
+    assert code == 0 and "rror" not in log, log[-3000:]
+    return log
+
+
+def level_figures(folder, level, settle, levels=16):
+    data = pwr.read_raw(folder / "pwr.raw")
+    pwr.check_vectors(data, "pwr.raw")
+    return pwr.measure_level(data, level, (levels, settle, pwr.MEASURED_CYCLES), F0, RLOAD)
+
+
+# Against ngspice's own fourier
+
+@pytest.fixture(scope="module")
+def schematic_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pwr_tt")
+    log = run_deck(folder, "tt", after_write=["set fourgridsize=1024", "let vo = v(rfp) - v(rfn)",
+                                              "let vi = v(inp) - v(inn)", "fourier 1.75e9 vo vi"])
+    return folder, log
+
+
+def fourier_fundamental(log, name):
+    """(magnitude, phase in degrees) of the first harmonic in ngspice's fourier table for NAME."""
+    table = log.split(f"Fourier analysis for {name}:")[1]
+    row = re.search(r"^\s*1\s+1\.75e\+09\s+(\S+)\s+(\S+)", table, re.M)
+    return float(row.group(1)), float(row.group(2))
+
+
+def test_power_and_phase_against_fourier(schematic_tt):
+    """The last level, 3 dB or more past compression: ngspice's fourier takes its last cycle."""
+    folder, log = schematic_tt
+    last = level_figures(folder, len(LIST) - 1, SETTLE)
+    magnitude, phase_out = fourier_fundamental(log, "vo")
+    _, phase_in = fourier_fundamental(log, "vi")
+    assert last["pout_dbm"] == pytest.approx(10 * math.log10(magnitude ** 2 / (2 * RLOAD) / 1e-3), abs=0.1)
+    difference = (last["phase_deg"] - (phase_out - phase_in) + 180) % 360 - 180
+    assert abs(difference) < 1.0
+
+
+def test_schematic_run_prints_every_figure(schematic_tt, capsys):
+    folder, _ = schematic_tt
+    assert pwr.main(["--dir", str(folder), "--f0", str(F0), "--rload", str(RLOAD)]) == 0
+    printed = kit.values(capsys.readouterr().out)
+    for name in ("op1db_dbm", "cin_change_pct", "ampm_deg", "vds_peak_v", "vdb_peak_v", "spur_dbc",
+                 "drain_eff_pct", "gain_expansion_db"):
+        assert name in printed
+    # Each level is the list's drive, read back from the source's own fundamental
+    levels, _ = pwr.measure_run(str(folder), F0, RLOAD)
+    assert [round(level["pin_dbm"], 1) for level in levels] == LIST
+
+
+def test_moved_operating_point_stops_the_run(tmp_path):
+    """Stack review S-5: where the transient starts from another operating point than the one
+    printed (here the replica's feed is halved in a copy of the deck), ngspice stops with an error."""
+    text = kit.bench_deck("pwr.sp", "tt", extra=[".param levels=1"])
+    assert text.count("print iq_ma\n") == 1
+    text = text.replace("print iq_ma\n", "print iq_ma\nalter Ib dc = 50e-6\n")
+    code, log = kit.run_ngspice(text, tmp_path)
+    assert code != 0
+    assert "Error: the transient started from another operating point than the one printed" in log
+
+
+# A linear stand-in, worked by hand
+
+def parallel(*z):
+    return 1 / sum(1 / x for x in z)
+
+
+@pytest.fixture(scope="module")
+def standin_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pwr_standin")
+    run_deck(folder, "tt", cells=kit.ROOT / "tests/cases/slice_standin.spice")
+    return folder
+
+
+def test_standin_by_hand(standin_run):
+    """tests/cases/slice_standin.spice at the -4.5 dBm level: 600 fF || 500 ohm a gate, 10 mS
+    into each tap's 1 kohm || 50 ohm and into each drain's 1 kohm || 500 fF || tank."""
+    tanks = dict(re.findall(r"\.param (\w+)=(\S+)n", (kit.ROOT / "benches/tanks.spice").read_text()))
+    l_in, l_out = float(tanks["l_in"]) * 1e-9, float(tanks["l_out"]) * 1e-9
+    level = LIST.index(-4.5)
+    got = level_figures(standin_run, level, SETTLE)
+
+    # Input: the source's 100 ohm into the balun, each side the tank beside the DC block and gate
+    amplitude = math.sqrt(8 * RLOAD * 10 ** (-4.5 / 10) * 1e-3)
+    z_gate = parallel(1 / (1j * W0 * 600e-15), 500.0)
+    z_branch = 1 / (1j * W0 * 10e-9) + z_gate
+    z_side = parallel(1j * W0 * l_in + W0 * l_in / 10, z_branch)
+    v_gate = amplitude * 2 * z_side / (RLOAD + 2 * z_side) / 2 * z_gate / z_branch
+    # Output: V_out = v(rfp) - v(rfn) across the 100 ohm load
+    v_out = 2 * 10e-3 * abs(v_gate) * parallel(1000.0, RLOAD / 2)
+    p_out = v_out ** 2 / (2 * RLOAD)
+    assert got["pin_dbm"] == pytest.approx(-4.5, abs=0.02)
+    assert got["pout_dbm"] == pytest.approx(10 * math.log10(p_out / 1e-3), abs=0.05)
+
+    # Cin per side is the gate's 600 fF: half of it would be V_in taken differentially, and
+    # 182 fF the gate's conductance taken in quadrature
+    assert got["cin_inp"] == pytest.approx(600e-15, rel=0.005)
+    assert got["cin_inn"] == pytest.approx(600e-15, rel=0.005)
+
+    # DC: 4 mA a drain, 1.65 mA in the stand-in's divider, 100 uA into the replica's place
+    p_dc = 3.3 * (8e-3 + 3.3 / 2000 + 100e-6)
+    assert got["itail_ma"] == pytest.approx(8.0, rel=1e-3)
+    assert got["eff_pct"] == pytest.approx(100 * p_out / p_dc, rel=0.01)
+
+    # Stress: M3's drain against its grounded source, x1, is the drain's DC plus its swing
+    z_tank = 1j * W0 * l_out + W0 * l_out / 10
+    v_drain = 10e-3 * abs(v_gate) * abs(parallel(1000.0, 1 / (1j * W0 * 500e-15), z_tank))
+    r_out = W0 * l_out / 10
+    assert got["stress_v"] == pytest.approx(3.3 - 4e-3 * r_out + v_drain, abs=0.01)
+    assert got["vdb_v"] == pytest.approx(got["stress_v"], abs=1e-6)
+
+
+def test_standin_never_compresses(standin_run, capsys):
+    assert pwr.main(["--dir", str(standin_run), "--f0", str(F0), "--rload", str(RLOAD)]) == 1
+    assert "no 1 dB point within the list" in capsys.readouterr().err
+
+
+# Settling, and memory on the extracted slice
+
+def agree(early, late):
+    assert early["pout_dbm"] == pytest.approx(late["pout_dbm"], abs=0.05)
+    assert abs(early["phase_deg"] - late["phase_deg"]) < 0.5
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_schematic_settling(tmp_path, corner):
+    """Design review DR-10 on the schematic: one level past compression, entered from no drive at
+    all, after the settle count and after four times it."""
+    run_deck(tmp_path, corner, params=f"settle={4 * SETTLE} levels=1 p1={SETTLE_LEVEL}")
+    agree(level_figures(tmp_path, 0, SETTLE, levels=1), level_figures(tmp_path, 0, 4 * SETTLE, levels=1))
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """The full deck at tt under a 4 GB address-space limit, and one level at ff_cold held four times
+    the settle count, on the netlist that signoff extracts; both run at once."""
+    done = subprocess.run(["signoff", "extract", "signoff/driver.toml", "driver_slice"], cwd=kit.ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0 and EXTRACTED.is_file(), done.stdout + done.stderr
+    runs = {}
+    for name, corner, params in (("full", "tt", ""),
+                                 ("settle", "ff_cold", f"settle={4 * SETTLE} levels=1 p1={SETTLE_LEVEL}")):
+        folder = tmp_path_factory.mktemp(f"pwr_extracted_{name}")
+        text = kit.bench_deck("pwr.sp", corner, cells=EXTRACTED, extra=[f".param {params}"] if params else ())
+        kit.prepare_run(text, folder)
+        runs[name] = (folder, subprocess.Popen(
+            ["prlimit", "--as=4000000000", "ngspice", "-b", "deck.sp"], cwd=folder, env=kit.ngspice_env(),
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
+    results = {}
+    for name, (folder, process) in runs.items():
+        log, _ = process.communicate(timeout=3600)
+        results[name] = (folder, process.returncode, log)
+    return results
+
+
+def test_extracted_deck_runs_in_4_gb(extracted, capsys):
+    """Design review DR-12: every saved vector stays in memory; the deck saves few."""
+    folder, code, log = extracted["full"]
+    assert code == 0 and "rror" not in log, log[-3000:]
+    pwr.main(["--dir", str(folder), "--f0", str(F0), "--rload", str(RLOAD)])
+    assert "op1db_dbm = " in capsys.readouterr().out
+
+
+def test_extracted_settling(extracted):
+    """Design review DR-10: one level's figures after the settle count and after four times it."""
+    folder, code, log = extracted["settle"]
+    assert code == 0 and "rror" not in log, log[-3000:]
+    agree(level_figures(folder, 0, SETTLE, levels=1), level_figures(folder, 0, 4 * SETTLE, levels=1))

@@ -1,0 +1,247 @@
+"""The power sweep's post script on synthetic sweeps, records and files."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import kit
+
+sys.path.insert(0, str(kit.ROOT / "benches/post"))
+import pwr  # noqa: E402
+
+F0 = 1.75e9
+PIN = [-35.0, -25.0, -18.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0, 3.0]
+
+
+def sweep(gain, pin=PIN, **columns):
+    """Per-level figures as measure_level gives them: 17 dB of gain, no change, 2 V of stress."""
+    levels = []
+    for k, (p, g) in enumerate(zip(pin, gain)):
+        level = {"pin_dbm": p, "pout_dbm": p + g, "phase_deg": 10.0, "cin_inp": 1e-12, "cin_inn": 1e-12,
+                 "eff_pct": 10.0, "itail_ma": 8.0, "stress_v": 2.0, "stress_at": "M1 drain-source",
+                 "vdb_v": 5.0, "spur_dbc": -90.0}
+        for name, values in columns.items():
+            level[name] = values[k]
+        levels.append(level)
+    return levels
+
+
+# The 1 dB point
+
+@pytest.mark.parametrize("past_db", [0.05, -0.05])
+def test_op1db_beside_a_level(past_db):
+    """Compression 0.05 dB past and short of the level at -8 dBm, between straight levels."""
+    k = PIN.index(-8.0)
+    gain = [17.0] * len(PIN)
+    if past_db > 0:
+        # From 17 dB at -8 dBm to 16 - 1.95/0.05... : 1 dB down at -7.95 dBm
+        gain[k + 1] = 17.0 - 2.0 / past_db
+    else:
+        # From 17 dB at -10 dBm to 16 dB at -8.05 dBm, so 15.9744 dB at -8 dBm
+        gain[k] = 17.0 - 2.0 / (2.0 + past_db)
+        gain[k + 1] = gain[k] - 1.0
+    for j in range(k + 2, len(PIN)):
+        gain[j] = gain[j - 1] - 1.0
+    figures = pwr.sweep_figures(sweep(gain))
+    assert figures["pin_op1db_dbm"] == pytest.approx(-8.0 + past_db, abs=1e-9)
+    assert figures["op1db_dbm"] == pytest.approx(-8.0 + past_db + 16.0, abs=1e-9)
+    assert figures["gain_small_db"] == pytest.approx(17.0)
+
+
+def test_never_compressing_sweep_fails():
+    gain = [17.0 - 0.05 * k for k in range(len(PIN))]
+    with pytest.raises(pwr.Fault, match="no 1 dB point within the list"):
+        pwr.sweep_figures(sweep(gain))
+
+
+def test_first_compression_counts_and_expansion_is_reported():
+    """Gain that rises 0.4 dB, falls 1 dB below small signal at -6 dBm, and recovers past it."""
+    gain = [17.0, 17.0, 17.1, 17.2, 17.3, 17.4, 17.0, 16.0, 16.5, 16.8, 15.0, 13.0]
+    figures = pwr.sweep_figures(sweep(gain))
+    assert figures["pin_op1db_dbm"] == pytest.approx(-6.0)
+    assert figures["gain_expansion_db"] == pytest.approx(0.4)
+
+
+def test_small_signal_level_20_db_below():
+    """The first level must lie 20 dB below the OP1dB drive (-6 dBm here): 20.0 dB passes, 19.9 dB fails."""
+    pin = [-26.0, -25.0, -18.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0, 3.0]
+    gain = [17.0] * 7 + [16.0, 15.0, 14.0, 13.0, 12.0]
+    assert pwr.sweep_figures(sweep(gain, pin=pin))["pin_op1db_dbm"] == pytest.approx(-6.0)
+    pin[0] = -25.9
+    with pytest.raises(pwr.Fault, match="no small-signal gain"):
+        pwr.sweep_figures(sweep(gain, pin=pin))
+
+
+# Device stress up to 3 dB past the OP1dB drive
+
+STRESS_PIN = [-35.0, -25.0, -18.0, -14.0, -12.0, -10.0, -8.0, -6.0, -5.0, -4.0, -3.0, 3.0]
+STRESS_GAIN = [17.0] * 7 + [16.0, 15.5, 15.0, 14.5, 10.0]
+
+
+def stress_sweep(stress, last_pin=3.0):
+    """1 dB down at -6 dBm exactly, so the stress counts up to -3 dBm; the last level at LAST_PIN."""
+    return sweep(STRESS_GAIN, pin=STRESS_PIN[:-1] + [last_pin], stress_v=stress)
+
+
+@pytest.mark.parametrize("stress, worst", [
+    ([3.9, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7, 2.8, 2.9, 9.0], 3.9),
+    ([2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7, 2.8, 2.9, 3.7, 9.0], 3.7),
+])
+def test_stress_maximum_in_both_orders(stress, worst):
+    """The worst level first, then the worst level last within the 3 dB; the level beyond is out."""
+    assert pwr.sweep_figures(stress_sweep(stress))["vds_peak_v"] == pytest.approx(worst)
+
+
+def test_stress_is_interpolated_at_3_db_past():
+    """With no level at -3 dBm the peak there lies on the straight line from -4 to -2 dBm."""
+    pin = STRESS_PIN[:10] + [-2.0, 3.0]
+    stress = [2.0] * 9 + [3.0, 3.2, 9.0]
+    figures = pwr.sweep_figures(sweep(STRESS_GAIN, pin=pin, stress_v=stress))
+    assert figures["vds_peak_v"] == pytest.approx(3.1)
+
+
+def test_sweep_ending_short_of_3_db_fails():
+    """Review case R2-3: a sweep that ends 2.9 dB past the OP1dB drive fails, 3.0 dB passes."""
+    stress = [2.0] * 12
+    pin = STRESS_PIN[:10] + [-3.5]
+    gain = STRESS_GAIN[:11] + [14.0]
+    assert pwr.sweep_figures(sweep(gain, pin=pin + [-3.0], stress_v=stress))["vds_peak_v"] == 2.0
+    with pytest.raises(pwr.Fault, match="R2-3"):
+        pwr.sweep_figures(sweep(gain, pin=pin + [-3.1], stress_v=stress))
+
+
+def record(peaks, cycles=4, points=256):
+    """Vectors of a measured window where each named net has a sine of the given peak on DC."""
+    t = np.linspace(0, cycles / F0, points * cycles + 1)
+    wave = np.sin(2 * math.pi * F0 * t)
+    data = {"time": t}
+    dc = {"v(xdut.x1)": 1.0, "v(xdut.x2)": 1.0, "v(inp)": 0.9, "v(inn)": 0.9, "v(outp)": 3.3, "v(outn)": 3.3,
+          "v(xdut.c1)": 2.4, "v(xdut.c2)": 2.4}
+    for name, level in dc.items():
+        data[name] = level + peaks.get(name, 0.0) * wave
+    return data
+
+
+@pytest.mark.parametrize("peaks, device, kind, value", [
+    # M1 alone: x1 and everything above it swing 2.9 V together, so only M1 sees it
+    ({"v(xdut.x1)": 2.9, "v(xdut.c1)": 2.9, "v(outp)": 2.9}, "M1", "drain-source", 3.9),
+    # M4, the top device of the second stack and the last in the list, alone
+    ({"v(outn)": 3.0}, "M4", "drain-source", 5.3),
+    # M3, the other top device, alone, its gate swinging against its drain
+    ({"v(xdut.c1)": -1.5, "v(outp)": 1.5}, "M3", "drain-gate", 3.9),
+])
+def test_stress_on_one_device(peaks, device, kind, value):
+    selection = np.ones(1025, bool)
+    peak, found, found_kind = pwr.peak_stress(record(peaks), selection)
+    assert (found, found_kind) == (device, kind)
+    assert peak == pytest.approx(value, abs=1e-3)
+
+
+# Spectral lines between the harmonics
+
+def test_spur_at_half_f0():
+    t = np.linspace(0, 4 / F0, 4 * 64 + 1)
+    wave = np.cos(2 * math.pi * F0 * t + 0.3) + 10 ** (-30 / 20) * np.cos(math.pi * F0 * t + 1.0)
+    assert pwr.spur_dbc(t, wave, F0, 0, 4 / F0) == pytest.approx(-30.0, abs=1.0)
+
+
+def test_clean_record_has_no_spur():
+    t = np.linspace(0, 4 / F0, 4 * 64 + 1)
+    wave = 3.3 + np.cos(2 * math.pi * F0 * t) + 0.2 * np.cos(4 * math.pi * F0 * t + 0.5)
+    assert pwr.spur_dbc(t, wave, F0, 0, 4 / F0) < -60.0
+
+
+def test_fourier_of_uneven_points():
+    """Straight segments are integrated exactly, so uneven steps give the phasor of the curve."""
+    t = np.sort(np.concatenate([np.linspace(0, 4 / F0, 513), np.random.default_rng(7).uniform(0, 4 / F0, 300)]))
+    wave = 0.5 * np.cos(2 * math.pi * F0 * t - math.radians(40))
+    phasor = pwr.fourier(t, wave, F0, 0, 4 / F0)
+    assert abs(phasor) == pytest.approx(0.5, rel=1e-3)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(-40.0, abs=0.1)
+
+
+# Files
+
+def write_plan(folder, text="levels 16 settle 30 measure 4"):
+    (folder / "pwr_plan.txt").write_text(text)
+
+
+def raw_bytes(names, rows, flags="real"):
+    head = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    return ("\n".join(head) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def run_main(capsys, folder):
+    code = pwr.main(["--dir", str(folder), "--f0", "1.75e9", "--rload", "100"])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+@pytest.mark.parametrize("content, says", [
+    (None, "pwr.raw: missing"),
+    (b"", "pwr.raw: empty"),
+    (b"Title: x\nthis is no raw file\n", "garbled (no binary data section)"),
+    (raw_bytes(["time", "v(src)"], [[0, 0], [1, 1]])[:-5], "bytes of data"),
+    (raw_bytes(["time", "v(src)"], [[0, 0], [1, 1]]), "vector v(inp) missing"),
+    (raw_bytes(list(pwr.VECTORS), [[0.0] * len(pwr.VECTORS), [1.0] + [float("nan")] * (len(pwr.VECTORS) - 1)]),
+     "holds NaN"),
+    (raw_bytes(["time", "v(src)"], [[0, 0], [1, 1]], flags="complex"), "not one real plot"),
+])
+def test_bad_raw_file_fails_with_one_line(tmp_path, capsys, content, says):
+    write_plan(tmp_path)
+    if content is not None:
+        (tmp_path / "pwr.raw").write_bytes(content)
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 1 and out == ""
+    assert len(err.strip().split("\n")) == 1 and says in err
+
+
+@pytest.mark.parametrize("plan, says", [
+    (None, "pwr_plan.txt: missing"),
+    ("levels 16 settle thirty measure 4", "garbled"),
+    ("levels 16 settle 30", "garbled"),
+    ("levels 16 settle 30 measure 2", "4 measured cycles"),
+])
+def test_bad_plan_fails_with_one_line(tmp_path, capsys, plan, says):
+    if plan is not None:
+        write_plan(tmp_path, plan)
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 1 and out == ""
+    assert len(err.strip().split("\n")) == 1 and says in err
+
+
+def test_run_shorter_than_its_plan_fails(tmp_path, capsys):
+    write_plan(tmp_path, "levels 2 settle 30 measure 4")
+    t = np.linspace(0, 40 / F0, 40 * 64 + 1)
+    rows = np.zeros((len(t), len(pwr.VECTORS)))
+    rows[:, 0] = t
+    (tmp_path / "pwr.raw").write_bytes(raw_bytes(list(pwr.VECTORS), rows))
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 1 and out == ""
+    assert "level 2: the run ends" in err
+
+
+@pytest.mark.parametrize("args, says", [
+    (["--f0", "1.75e9", "--rload", "100"], "no run folder"),
+    (["--dir", ".", "--f0", "fast", "--rload", "100"], "f0 = 'fast' is not a number"),
+    (["--dir", ".", "--f0", "1.75e9", "--rload", "-100"], "rload = -100 is not positive"),
+])
+def test_bad_arguments(monkeypatch, capsys, args, says):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_F0", "SIGNOFF_RLOAD"):
+        monkeypatch.delenv(name, raising=False)
+    assert pwr.main(args) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_script_as_signoff_runs_it(tmp_path):
+    """From the project's root with the corner's variables, on a folder with no run in it."""
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_F0="1.75e9", SIGNOFF_RLOAD="100")
+    done = subprocess.run([sys.executable, "benches/post/pwr.py"], cwd=kit.ROOT, env=env, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.strip() == f"pwr post: {tmp_path}/pwr_plan.txt: missing"

@@ -79,6 +79,33 @@ It reads sp_gain.s2p, sp_dm.s2p, sp_dm_f0.s2p, sp_cm.s2p and sp_cm_f0.s2p in tha
 A missing, empty or garbled file, a NaN, a sweep that does not span 0.1 to 10 GHz, or no point at f0: exit status 1, one line on stderr that names the file, and no figure at all.
 The frequency of each least value goes to stderr, on a line that is no figure.
 
+## The power sweep
+
+signoff runs benches/pwr.sp at each corner, then `venv/bin/python benches/post/pwr.py` from the project's root with SIGNOFF_DIR, SIGNOFF_F0 and SIGNOFF_RLOAD set.
+By hand: `venv/bin/python benches/post/pwr.py --dir DIR --f0 1.75e9 --rload 100`.
+
+The deck is one transient at f0 with the load, baluns, DC blocks and tanks of the sp bench.
+The drive steps through 16 levels of available power, from -35 to +3 dBm, the same list at every corner.
+Each level is held for 90 cycles and then 4 cycles are measured.
+The deck writes pwr.raw (the port nets, the input currents, the supply, and the stack's inner nets x1, x2, c1, c2) and pwr_plan.txt (levels and cycles).
+
+The post script integrates each vector over the measured cycles of each level and prints:
+
+| figure | value |
+|---|---|
+| `op1db_dbm` | output power into the 100 ohm load where the gain is 1 dB below the first level's, straight between levels |
+| `cin_change_pct` | largest change of Cin per side up to the OP1dB drive; Cin = Im(I_inp / V_inp) / (2 pi f0), V_inp from inp to vss |
+| `ampm_deg` | largest change of the phase of V_out relative to V_in (inp to inn) up to the OP1dB drive |
+| `vds_peak_v` | largest drain-source, drain-gate or gate-source voltage of M1 to M4 up to 3 dB past the OP1dB drive |
+| `vdb_peak_v` | peak of the top devices' drains against vss over the same levels |
+| `spur_dbc` | largest line between the harmonics of f0, up to the 5th, over every level, relative to the fundamental |
+| `drain_eff_pct` | power into the load over the power from vdd, at the OP1dB drive |
+| `gain_expansion_db` | largest rise of the gain above the first level's |
+| `gain_small_db`, `pin_op1db_dbm`, `itail_op1db_ma` | the first level's gain, the OP1dB drive, and the drains' average current there |
+
+A missing, empty or garbled file, a missing vector, a NaN, a run shorter than its plan, a first level less than 20 dB below the OP1dB drive, no 1 dB point within the list, or a last level less than 3 dB past the OP1dB drive: exit status 1, one line on stderr, and no figure.
+A table of every level goes to stderr.
+
 ## Where things are
 
 | path | what |
@@ -91,8 +118,10 @@ The frequency of each least value goes to stderr, on a line that is no figure.
 | benches/cgd.sp, probe_*.sp | the sizing's probes; `make probes CORNER=tt` runs them and judges nothing |
 | signoff/driver.toml | the sign-off configuration; it includes the specification's locked limits |
 | signoff/pending | what is not met or not built yet; CI prints it |
-| docs/sizing.md | the hand calculation behind every size, and the figures with the runs that made them |
-| docs/review.md | the review table: each design-review finding and the test or run that covers it |
+| benches/pwr.sp | the power sweep; benches/post/pwr.py its post script |
+| tests/faults/*.patch | planted faults that signoff applies to a copy of the project |
+| doc/sizing.md | the hand calculation behind every size, and the figures with the runs that made them |
+| doc/design_review.rst | the review table: each design-review finding and the test or run that covers it |
 
 ## State
 
@@ -100,13 +129,16 @@ What exists now:
 - The RF core of the slice: the cascode pair with C_N, the bias resistors, the output tap divider,
   the cascode gate bias, common-mode damping at the gates, and the replica, fed from the port ibias.
 - Its layout, which signoff's drc, lvs and pex pass.
-- The S-parameter bench; signoff measures gain_db, k_min, mu_min, kcm_min and mucm_min on the
-  extracted slice at the three corners. docs/sizing.md gives the figures.
+- The S-parameter bench and the power sweep. signoff measures gain, K, mu, OP1dB, Cin change, AM-PM,
+  device stress and efficiency on the extracted slice at the three corners; doc/sizing.md gives the figures.
+- The fault cn_tripled, which must fail the row k.
 - The schematic netlists and the tank file are hand-written. `make netlists` only checks that they are there.
+
+Not met yet: OP1dB at ss_hot and tt, and device stress at every corner (signoff/pending gives the figures).
 
 Not built yet:
 - The `henbit` command and its sub-commands ("henbit-bias: architecture", section 2).
-- The pwr, trim, dac, startup and psr benches, the reference, the DAC, the views and the release.
+- The trim, dac, startup and psr benches, the reference, the DAC, the views and the release.
 - K and mu are measured at the one bias point that the ibias port gives, not yet at each DAC code.
 
 The locked list of open items names every part that is not built or not met yet.

@@ -69,16 +69,24 @@ as the start-up trim will.
 
 ## 5. Cascode gate bias
 
-- Divider on rppd (260 ohm/sq at tt), w = 1 um: Rtop 35 sq (9.1 kohm), Rbot 93 sq (24.2 kohm).
-  vcas = 3.3 V * 93 / 128 = 2.40 V (probe: 2.394 V, the ends' resistance included); current 99 uA.
+- Divider on rppd (260 ohm/sq at tt), w = 2 um: Rtop 5.3 sq (1.4 kohm), Rbot 14.25 sq (3.7 kohm).
+  vcas = 2.395 V at tt (`benches/probe_drain.sp`, vcas_v, the ends' resistance included); the divider
+  draws 0.64 mA, and its Thevenin resistance is 1.02 kohm.
 - vcas = 2.4 V puts M1 at 1.17 V, well in saturation; the first sizes had 2.0 V and M1 at 0.84 V.
-- Feed resistor per side, Rc: 38 sq (9.9 kohm), so that the two cascode gates are apart at RF.
-- Bypass per side, Cb: cap_cmim 40 um x 40 um = 2.4 pF. The pole of Rc and Cb is at 6.7 MHz, below the band.
+- Feed resistor per side, Rc: 3.8 sq (1.0 kohm), so that the two cascode gates are apart at RF.
+- Bypass per side, Cb: cap_cmim 40 um x 40 um = 2.4 pF. The pole of Rc and Cb is at 66 MHz, below the band.
 - Share of the drain swing on the cascode gate: about Cgd3 / (Cgd3 + Cb) = 0.046 (`benches/probe_gate.sp`,
   cascode_gate_share). This is a weak partial bypass.
   A smaller Cb puts more of the swing on M3's gate (DR-3) but costs gain: with the first sizes,
   Cb = 12 um x 12 um gave a share of 0.28 and 11.53 dB at tt, 4.0 dB less than Cb = 40 um.
-  The share that device_stress needs comes from the pwr bench (section 12).
+- Why the divider and Rc are this low. Under drive M3's gate charge changes, and the two cascode
+  gates move together. They settle through Rc and the divider with the time constant
+  (Rc + 2 Rth) (Cb + Cgg3) = (1.0 + 2 * 1.02) kohm * 2.7 pF = 8.2 ns, 14.4 cycles of f0 at tt.
+  The first slice had Rc = 9.9 kohm and a 6.6 kohm divider (0.1 mA): 109 cycles by the same sum.
+  The power sweep holds each level for five of these time constants (section 13), which was about
+  500 cycles a level then, or about an hour a corner on the extracted slice.
+  The lower resistances cost 0.54 mA from vdd (1.8 mW at tt). Gain moved by +0.01 to +0.02 dB and
+  least K by under 1% on the schematic's sp bench at the three corners.
 
 ## 6. Output tap divider C1/C2, Rt and the output tank
 
