@@ -245,3 +245,83 @@ def test_script_as_signoff_runs_it(tmp_path):
                           text=True, timeout=60)
     assert done.returncode == 1 and done.stdout == ""
     assert done.stderr.strip() == f"pwr post: {tmp_path}/pwr_plan.txt: missing"
+
+
+# The worst of several, in both orders
+
+def test_cin_change_worst_side_in_both_orders():
+    """Cin moves 2% on one side and 5% on the other, up to the OP1dB drive at -6 dBm; then both swap."""
+    gain = STRESS_GAIN
+    one = [1e-12] * 6 + [1.02e-12] + [1.0e-12] * 5
+    other = [1e-12] * 7 + [1.05e-12] + [1.0e-12] * 4
+    for inp, inn in ((one, other), (other, one)):
+        figures = pwr.sweep_figures(sweep(gain, pin=STRESS_PIN, cin_inp=inp, cin_inn=inn))
+        assert figures["cin_change_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("phase, worst", [
+    ([10.0, 16.0, 11.0, 12.0, 12.0, 12.0, 12.0, 12.0, 40.0, 40.0, 40.0, 40.0], 6.0),
+    ([10.0, 11.0, 11.0, 12.0, 12.0, 12.0, 12.0, 17.0, 40.0, 40.0, 40.0, 40.0], 7.0),
+    ([10.0, 11.0, 11.0, 12.0, 12.0, 12.0, 12.0, 2.0, 40.0, 40.0, 40.0, 40.0], 8.0),
+])
+def test_ampm_worst_level_in_both_orders(phase, worst):
+    """The largest change up to the OP1dB drive (-6 dBm, the eighth level), first or last, either
+    sign; the levels past it do not count."""
+    figures = pwr.sweep_figures(sweep(STRESS_GAIN, pin=STRESS_PIN, phase_deg=phase))
+    assert figures["ampm_deg"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("spur, worst", [
+    ([-50.0] + [-90.0] * 11, -50.0),
+    ([-90.0] * 11 + [-45.0], -45.0),
+])
+def test_spur_worst_level_in_both_orders(spur, worst):
+    figures = pwr.sweep_figures(sweep(STRESS_GAIN, pin=STRESS_PIN, spur_dbc=spur))
+    assert figures["spur_dbc"] == pytest.approx(worst)
+
+
+def level_record(outp_peak, outn_peak, half_f0_on=None, cin=1.4e-12, cycles=5, points=128):
+    """Every vector of one level of 1 settle and 4 measured cycles: gates at 0.3 V, each drain and
+    tap swinging in antiphase, and the input current of CIN per side."""
+    t = np.linspace(0, cycles / F0, cycles * points + 1)
+    w = 2 * math.pi * F0
+
+    def wave(amplitude, phase=0.0):
+        return amplitude * np.cos(w * t + phase)
+    data = {"time": t, "v(src)": wave(0.9), "v(inp)": 0.8 + wave(0.3), "v(inn)": 0.8 + wave(0.3, math.pi),
+            "i(vinp)": wave(0.3 * w * cin, math.pi / 2), "i(vinn)": wave(0.3 * w * cin, -math.pi / 2),
+            "v(outp)": 3.3 + wave(outp_peak, math.pi), "v(outn)": 3.3 + wave(outn_peak),
+            "v(rfp)": wave(0.5, math.pi), "v(rfn)": wave(0.5), "v(vdd)": 3.3 + 0 * t,
+            "i(vdd)": -0.01 + 0 * t, "i(lop)": -0.004 + 0 * t, "i(lon)": -0.004 + 0 * t,
+            "v(xdut.x1)": 1.2 + 0 * t, "v(xdut.x2)": 1.2 + 0 * t, "v(xdut.c1)": 2.4 + 0 * t,
+            "v(xdut.c2)": 2.4 + 0 * t}
+    if half_f0_on:
+        data[half_f0_on] = data[half_f0_on] + 0.01 * np.cos(w / 2 * t)
+    return data
+
+
+@pytest.mark.parametrize("outp_peak, outn_peak", [(2.0, 3.0), (3.0, 2.0)])
+def test_top_drain_peak_in_both_orders(outp_peak, outn_peak):
+    got = pwr.measure_level(level_record(outp_peak, outn_peak), 0, (1, 1, 4), F0, 100.0)
+    assert got["vdb_v"] == pytest.approx(6.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("signal", ["v(outp)", "v(outn)", "v(rfp)"])
+def test_spur_on_any_watched_signal(signal):
+    """A line at f0/2 on one drain only, or on one tap, shows: 0.01 V against 2.0 V or 1.0 V."""
+    got = pwr.measure_level(level_record(2.0, 2.0, half_f0_on=signal), 0, (1, 1, 4), F0, 100.0)
+    expected = {"v(outp)": 0.01 / 2.0, "v(outn)": 0.01 / 2.0, "v(rfp)": 0.01 / 1.0}[signal]
+    assert got["spur_dbc"] == pytest.approx(20 * math.log10(expected), abs=0.5)
+
+
+def test_level_by_hand():
+    """The synthetic level: 0.9 V from the source, 1.0 V across the load, Cin 1.4 pF a side, 33 mW
+    from vdd and 8 mA in the drains."""
+    got = pwr.measure_level(level_record(2.0, 2.0), 0, (1, 1, 4), F0, 100.0)
+    # Straight segments through 128 points a cycle read a sine 0.002 dB low
+    assert got["pin_dbm"] == pytest.approx(10 * math.log10(0.9 ** 2 / 800 / 1e-3), abs=0.005)
+    assert got["pout_dbm"] == pytest.approx(10 * math.log10(1.0 / 200 / 1e-3), abs=0.005)
+    assert got["cin_inp"] == pytest.approx(1.4e-12, rel=1e-3)
+    assert got["cin_inn"] == pytest.approx(1.4e-12, rel=1e-3)
+    assert got["eff_pct"] == pytest.approx(100 * 5e-3 / 33e-3, rel=1e-3)
+    assert got["itail_ma"] == pytest.approx(8.0)

@@ -92,17 +92,22 @@ def check_vectors(data, path):
 
 # Fourier over whole cycles
 
+def clip(t, y, t0, t1):
+    """The curve through (T, Y) cut to [T0, T1], its ends interpolated."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    keep = np.concatenate([[True], np.diff(tt) > 0])
+    return tt[keep], yy[keep]
+
+
 def fourier(t, y, f, t0, t1):
     """Complex amplitude at F of the piecewise-linear curve through (T, Y) over [T0, T1].
 
     The integral is exact for straight segments, so the simulator's own time points are used
     as they are, without resampling.
     """
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate([[t0], t[inside], [t1]])
-    yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
-    keep = np.concatenate([[True], np.diff(tt) > 0])
-    tt, yy = tt[keep], yy[keep]
+    tt, yy = clip(t, y, t0, t1)
     w = 2 * math.pi * f
     ea, eb = np.exp(-1j * w * tt[:-1]), np.exp(-1j * w * tt[1:])
     slope = np.diff(yy) / np.diff(tt)
@@ -112,9 +117,7 @@ def fourier(t, y, f, t0, t1):
 
 def mean(t, y, t0, t1):
     """Mean of the piecewise-linear curve through (T, Y) over [T0, T1]."""
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate([[t0], t[inside], [t1]])
-    yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    tt, yy = clip(t, y, t0, t1)
     return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2) / (t1 - t0))
 
 

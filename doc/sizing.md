@@ -7,6 +7,7 @@ benches/probe_swing.sp) on the schematic at tt, 27 C, 3.3 V, run on 2026-12-19, 
 "Extracted" means the netlist that `signoff extract signoff/driver.toml driver_slice` wrote from the
 layout of commit 0f8c1fc (build/extracted/driver_slice.spice, resistance and capacitance), probed with
 `make probes NETLIST=build/extracted/driver_slice.spice`.
+Sections 10 to 12 give the figures of later runs, which they name.
 The probes and the sp bench scale the replica's feed once so that the quiescent current is 8 mA,
 as the start-up trim will.
 
@@ -70,8 +71,9 @@ as the start-up trim will.
 ## 5. Cascode gate bias
 
 - Divider on rppd (260 ohm/sq at tt), w = 2 um: Rtop 5.3 sq (1.4 kohm), Rbot 14.25 sq (3.7 kohm).
-  vcas = 2.395 V at tt (`benches/probe_drain.sp`, vcas_v, the ends' resistance included); the divider
-  draws 0.64 mA, and its Thevenin resistance is 1.02 kohm.
+  vcas = 2.395 V at tt (`benches/probe_drain.sp`, vcas_v, the ends' resistance included; `make probes`
+  on the tree of commit 4c27a7b, 2026-12-20). The divider draws 0.64 mA, and its Thevenin resistance
+  is 1.02 kohm.
 - vcas = 2.4 V puts M1 at 1.17 V, well in saturation; the first sizes had 2.0 V and M1 at 0.84 V.
 - Feed resistor per side, Rc: 3.8 sq (1.0 kohm), so that the two cascode gates are apart at RF.
 - Bypass per side, Cb: cap_cmim 40 um x 40 um = 2.4 pF. The pole of Rc and Cb is at 66 MHz, below the band.
@@ -150,64 +152,99 @@ about 1 dB. The extracted slice gives 16.41 dB (section 11): its gate loses less
 
 ## 10. Figures on the schematic
 
-`signoff sim signoff/driver.toml sp --schematic --corner CORNER`, run on 2026-12-19 at 21:31 with the
-tanks of benches/tanks.spice (tuned on the extracted slice), at each corner's own temperature:
+`signoff sim signoff/driver.toml sp --schematic --corner CORNER`, run on 2026-12-20 at 00:13 on the
+tree of commit 4c27a7b, with the tanks of benches/tanks.spice (tuned on the extracted slice), at each
+corner's own temperature:
 
 | corner | gain_db | k_min | mu_min | kcm_min | mucm_min | iq_ma |
 |---|---|---|---|---|---|---|
-| tt | 14.70 | 8.81 | 1.023 | 3.83 | 1.023 | 8.03 |
-| ss_hot | 12.47 | 10.10 | 1.020 | 5.06 | 1.020 | 8.00 |
-| ff_cold | 15.68 | 7.59 | 1.027 | 3.17 | 1.028 | 8.07 |
+| tt | 14.71 | 8.75 | 1.023 | 3.81 | 1.023 | 8.03 |
+| ss_hot | 12.48 | 10.05 | 1.020 | 5.05 | 1.020 | 8.00 |
+| ff_cold | 15.70 | 7.51 | 1.027 | 3.15 | 1.028 | 8.07 |
 
 ## 11. Figures on the extracted slice
 
-`signoff run signoff/driver.toml` on commit 0f8c1fc, 2026-12-19 21:25: SIGNOFF OPEN; lock, drc, lvs
-and pex pass. Rows of the specification (the least over -40, 27 and 125 C for K and mu):
+`signoff run signoff/driver.toml` of `.ci/run` on a clean clone of commit 4c27a7b, ending 2026-12-20
+at 00:42: SIGNOFF OPEN; lock, drc, lvs and pex pass, and the fault cn_tripled is
+caught. Rows of the specification (the least over -40, 27 and 125 C for K and mu):
 
 | corner | gain_db | k_min | mu_min | kcm_min (stretch) | mucm_min (stretch) |
 |---|---|---|---|---|---|
-| tt | 16.41 | 10.35 | 1.040 | 1.74 | 1.040 |
-| ss_hot | 13.83 | 3.71 | 1.036 | 1.96 | 1.036 |
-| ff_cold | 17.72 | 2.32 | 1.044 | 1.52 | 1.044 |
+| tt | 16.42 | 9.93 | 1.040 | 1.73 | 1.040 |
+| ss_hot | 13.84 | 3.73 | 1.036 | 1.95 | 1.036 |
+| ff_cold | 17.73 | 2.25 | 1.044 | 1.51 | 1.044 |
 
 - gain (12 to 20 dB), k (at least 1) and mu (at least 1) are met at every corner.
 - K and mu are measured at the one bias that the ibias port gives (8 mA); per code 0 to 31 they
   arrive with the DAC.
 - The least mu lies at 0.1 GHz at every point, where the output is nearly lossless; Rt sets it.
 - Area: 12592 um2 (103.6 um x 121.1 um).
+- Against the first cascode bias (signoff run on commit 0f8c1fc, 2026-12-19 21:25), gain moved by
+  0.01 dB and least K by -0.42 (tt), +0.02 (ss_hot) and -0.07 (ff_cold).
 
-What the layout changed, from the runs of its second round (same day):
+What the layout changed, from the runs of its second round (2026-12-19):
 - Before the common-mode network and the vss star, the extracted slice gave kcm_min 0.70 and
   mucm_min 0.69 (tt, -40 C). The shared vss metal between the output's return and M1/M2's sources
   coupled the common mode back to the gates: with those resistors scaled by 0.001 kcm_min rose to 2.45.
 - The gate's feed through the generator's thin ring cost 3.7 dB at ss_hot once Ccm loaded the gate;
   straps on both sides of each ring brought the gate wiring from 24 ohm to 0.9 ohm.
 
-## 12. Large-signal outlook (no row judged yet)
+## 12. Large-signal figures on the extracted slice
 
-`make probes CORNER=... VS=... NETLIST=build/extracted/driver_slice.spice` runs benches/probe_swing.sp
-on the extracted slice: one transient at one drive, 24 cycles to settle and 8 measured. It is not the
-pwr bench: it finds no 1 dB point and judges nothing. Run on 2026-12-19 at 21:28.
+The pwr bench (section 13) in the same signoff run:
 
-| corner | VS (V) | pout_dbm | vds3_max (V) | vdg3_max (V) | drain min to max (V) |
-|---|---|---|---|---|---|
-| ss_hot | 0.02 | -13.17 | 2.27 | | |
-| ss_hot | 0.10 | 0.73 | 3.01 | | |
-| ss_hot | 0.15 | 4.09 | 3.45 | | |
-| ss_hot | 0.20 | 6.18 | 3.82 | 2.73 | 1.07 to 5.08 |
-| ss_hot | 0.25 | 7.46 | 4.10 | | |
-| ss_hot | 0.30 | 8.31 | 4.31 | 3.29 | 0.64 to 5.67 |
-| tt | 0.20 | 8.06 | 4.46 | 3.46 | 0.79 to 5.97 |
-| ff_cold | 0.20 | 9.01 | 5.06 | 4.12 | 0.64 to 6.80 |
-| ff_cold | 0.30 | 10.42 | 5.61 | 4.74 | 0.24 to 7.45 |
+| corner | op1db_dbm | OP1dB drive (dBm) | cin_change_pct | ampm_deg | vds_peak_v | vdb_peak_v | drain_eff_pct | itail at OP1dB (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.54 | -7.88 | 0.04 | 11.3 | 4.73 | 6.30 | 17.1 | 9.35 |
+| ss_hot | 6.94 | -5.89 | 0.08 | 5.8 | 4.32 | 5.70 | 15.9 | 9.31 |
+| ff_cold | 8.22 | -8.53 | 0.70 | 21.6 | 5.23 | 7.02 | 18.4 | 9.55 |
 
-What it shows:
-- At ss_hot the output falls below the small-signal line (-13.17 dBm at 0.02 V, +20 dB per decade of VS)
-  by 0.65 dB at 0.20 V and 1.31 dB at 0.25 V: OP1dB there is about +6.9 dBm, short of the
-  specification's +8 dBm.
-- M3's drain-source voltage passes the specification's 3.6 V near +5 dBm at ss_hot; at +8 to +9 dBm
-  it is 4.5 V at tt and 5.1 V at ff_cold. The weak bypass of section 5 leaves the stack sharing
-  little of the swing.
-- A smaller Cb shares the swing but cost 4.0 dB of gain on the first sizes (section 5); the gain at
-  ss_hot has 1.8 dB to spare on the extracted slice. The rows op1db and device_stress stay on
-  signoff/pending; the pwr bench and the sizing tool take them up.
+- OP1dB misses the specification's +8 dBm at ss_hot (by 1.06 dB) and at tt (by 0.46 dB).
+- Device stress misses 3.6 V at every corner. The worst peak is M3's drain-source voltage at each
+  level, as the weak bypass of section 5 leaves the stack sharing little of the swing.
+- Cin changes by 0.7% at most (limit 15%). The stretch row ampm misses its 5 degrees at every
+  corner: the output phase starts to move about 4 dB below the OP1dB drive.
+- No spectral line between the harmonics rises above -109 dBc at any level (spur_dbc), and the gain
+  never rises above its small-signal value (gain_expansion_db = 0).
+- The drains' average current rises from 8 mA to 9.3 to 9.6 mA at the OP1dB drive, as section 1.1 of
+  "henbit-bias: architecture" expects of the replica bias.
+- Two second computations agree. The first level's gain (16.42, 13.83, 17.75 dB) is the sp bench's
+  gain_db within 0.02 dB. The swing probe (benches/probe_swing.sp, one drive a run, on the extracted
+  slice of commit 0f8c1fc) put OP1dB at about +6.9 dBm at ss_hot and M3 at 5.1 V at ff_cold.
+- The rows op1db and device_stress stay on signoff/pending; the large-signal study takes them up.
+
+## 13. The power sweep: drive list, settling and time step
+
+Drive list. The gain window of the specification is 12 to 20 dB, and OP1dB lies between about +5
+and +11 dBm for this stack (+11.0 dBm is the most that the extracted slice gives at any drive). The
+OP1dB drive therefore lies between -14 and 0 dBm. The list runs from -35 dBm, 21 dB below the least,
+to +3 dBm, 3 dB past the greatest, with 1 dB steps from -10.5 to -3.5 dBm where this slice
+compresses. It is the same at every corner.
+
+Settling. The drive moves these bias networks (time constants in cycles of f0):
+
+| network | what the drive moves | time constant |
+|---|---|---|
+| cascode gates, common mode, through Rc and the divider | M3's gate charge under swing | 14.4 (tt), 17.1 (ss_hot), 11.9 (ff_cold) |
+| output and input tanks | the drains' average current and the gate swing | about 2 (2 Q_loaded / w0) |
+| gates through Rb and the bench's 10 nF DC block | nothing that we could see: the gates' mean stayed within 0.01 mV of its value before the drive | |
+
+The cascode gates' figures are fits to the cycle means of v(xdut.c1) after a step from no drive to
+-5.5 dBm (the pwr deck on the schematic with `.param settle=300 levels=1 p1=-5.5`, run on
+2026-12-19 at 23:45). Five time constants at ss_hot are 86 cycles, so each level is held for 90
+cycles and then measured for 4. With the first cascode bias the same step settled with about 100
+cycles at ff_cold and moved the output phase by 0.75 degrees between 30 and 600 cycles; section 5
+gives the change.
+
+Time step. The transient takes at most 64 steps a cycle, and the post script integrates each vector
+over the simulator's own time points, exact for straight segments. At 128 steps a cycle the output
+at -5 dBm moved by 0.001 dB and 0.26 degrees (tt, the extracted slice of commit 0f8c1fc, run on
+2026-12-19 at 23:30). The KLU solver ran that extracted slice in 60% of the default solver's time.
+
+Cost. One corner is 1504 cycles, about 12 minutes on one core of this machine with the three
+corners at once, and 68 MB of memory.
+
+The tests hold the bench to hand calculations and to a second simulation: power and phase against
+ngspice's `fourier`, Cin, output power, efficiency and peak voltage on a linear stand-in, the 1 dB
+point, the stress maximum and spur_dbc on synthetic sweeps, settling after 90 and 360 cycles at every
+corner, and the whole deck on the extracted slice in 4 GB.
