@@ -239,7 +239,9 @@ gives the change.
 Time step. The transient takes at most 64 steps a cycle, and the post script integrates each vector
 over the simulator's own time points, exact for straight segments. At 128 steps a cycle the output
 at -5 dBm moved by 0.001 dB and 0.26 degrees (tt, the extracted slice of commit 0f8c1fc, run on
-2026-12-19 at 23:30). The KLU solver ran that extracted slice in 60% of the default solver's time.
+2026-12-19 at 23:30). The KLU solver ran that extracted slice in 60% of the default solver's time, with the
+same output amplitude and phases to 6 digits (the kit's start-up file warns that KLU does not yet
+solve every simulation right).
 
 Cost. One corner is 1504 cycles, about 12 minutes on one core of this machine with the three
 corners at once, and 68 MB of memory.
