@@ -8,14 +8,14 @@ CONFIG := signoff/driver.toml
 
 .DEFAULT_GOAL := all
 # layout, like venv and signoff, is also a folder here: phony, or make would call it up to date.
-.PHONY: all venv netlists layout test signoff probes
+.PHONY: all venv netlists layout gmid test signoff probes
 
 all: venv netlists layout signoff
 
 # The layout's targets are the layout's owner's. A missing layout/layout.mk stops make with its
-# name; only `make venv` and `make probes`, which need no layout, read without it.
+# name; only `make venv`, `make gmid` and `make probes`, which need no layout, read without it.
 ifneq ($(MAKECMDGOALS),)
-NEEDS_LAYOUT := $(filter-out venv probes,$(MAKECMDGOALS))
+NEEDS_LAYOUT := $(filter-out venv gmid probes,$(MAKECMDGOALS))
 else
 NEEDS_LAYOUT := all
 endif
@@ -40,9 +40,16 @@ netlists:
 	  else echo "netlists: $$f missing or empty" >&2; missing=1; fi; \
 	done; exit $$missing
 
+# The sizing tool's device tables: each device at three lengths and the three corners, with plots.
+GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
+gmid: venv
+	@for device in $(GMID_DEVICES); do \
+	  bin/henbit gmid $$device -L {0.45 0.6 1.0} -corners {tt ss ff} -plot || exit 1; \
+	done
+
 # pytest and signoff both run, so that one run shows both; either failing fails the target.
 # signoff/pending is printed whenever signoff ran.
-test: venv netlists layout
+test: venv netlists layout gmid
 	@status=0; \
 	venv/bin/python -m pytest -q tests || status=1; \
 	signoff run $(CONFIG) || status=1; \

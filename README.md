@@ -24,7 +24,7 @@ The specification's limits are in the locked specification of the driver slice; 
 | command as typed | does |
 |---|---|
 | `make` | set-up (the venv), checks the hand-written netlists, builds the layout from source, then `signoff run signoff/driver.toml` |
-| `make test` | the same set-up and build, runs pytest, runs `signoff run signoff/driver.toml` whole, then prints signoff/pending |
+| `make test` | the same set-up and build and the device tables (`make gmid`), runs pytest, runs `signoff run signoff/driver.toml` whole, then prints signoff/pending |
 
 `make test` fails when pytest fails or when signoff exits non-zero.
 It prints signoff/pending whenever signoff ran.
@@ -79,6 +79,35 @@ It reads sp_gain.s2p, sp_dm.s2p, sp_dm_f0.s2p, sp_cm.s2p and sp_cm_f0.s2p in tha
 A missing, empty or garbled file, a NaN, a sweep that does not span 0.1 to 10 GHz, or no point at f0: exit status 1, one line on stderr that names the file, and no figure at all.
 The frequency of each least value goes to stderr, on a line that is no figure.
 
+## The sizing tool
+
+`bin/henbit` is the sizing tool, in tclsh 8.6 with tcllib's cmdline, csv and json.
+Only `henbit gmid` is built so far; the other sub-commands say so in one line and exit 2.
+
+`henbit gmid sg13_hv_nmos -L {0.45 0.6 1.0} -corners {tt ss ff}` sweeps one device of the kit in ngspice and writes one table for each length and corner, `build/gmid/DEVICE_L<L>_<corner>.csv` (for example `sg13_hv_nmos_L0.45_tt.csv`).
+`make gmid` writes the tables of both devices at these lengths and corners, with `-plot`.
+
+| option | default | meaning |
+|---|---|---|
+| `-L` | `{0.45 0.6 1.0}` | gate lengths in um, none below the kit's least (0.45 um nmos, 0.40 um pmos) |
+| `-corners` | `{tt ss ff}` | process corners, each at the specification's temperature (tt 27 C, ss 125 C, ff -40 C) |
+| `-temp` | | one temperature in C for every corner instead |
+| `-w`, `-nf` | 10, 1 | finger width in um and fingers |
+| `-vds`, `-vsb` | `{0.3 0.6 1.0 1.5 2.0 2.5 3.0}`, `{0 1 2 3 4}` | magnitudes in V; the pmos gets them negative |
+| `-jobs` | the cores | workers, each an ngspice process of one thread in its own folder under build/runs |
+| `-o` | build/gmid | where the tables go |
+| `-plot` | | also DEVICE_CORNER.png: gm/ID against ID/W and ft against gm/ID, a curve per L |
+
+Each table sweeps VGS from 0 to 3.3 V in 10 mV steps at every VDS and VSB; its header names the geometry, corner, temperature, kit and model file.
+The columns are vgs, vds, vsb (V), id_w (A/m), gm_id, gds_id (1/V), ft (Hz), cgg_w, cgd_w, cdd_w (F/m) and vth (V).
+Currents, gm and gds are the drain terminal's, and the capacitances come from an .ac at 10 MHz as Im(Y) / (2 pi f), overlap and junction included.
+A pmos table has negative vgs, vds, vsb and vth, and positive currents.
+Below threshold with VSB = 2 V the drain junction's leakage sets the current and gm_id can be negative there.
+The capacitance per width depends on the finger count: at VGS 0.9 V and VDS 1.0 V at tt, one finger of 10 um has 0.37 fF/um of Cgd and forty fingers 0.25 fF/um.
+
+A table is written under a temporary name and moved into place when whole.
+Bad input gets one line on stderr and exit status 2: an unknown device or corner, a length below the kit's least, a list that does not parse, no kit under PDK_ROOT, an ngspice that fails, or fewer points than asked.
+
 ## The power sweep
 
 signoff runs benches/pwr.sp at each corner, then `venv/bin/python benches/post/pwr.py` from the project's root with SIGNOFF_DIR, SIGNOFF_F0 and SIGNOFF_RLOAD set.
@@ -110,6 +139,7 @@ A table of every level goes to stderr.
 
 | path | what |
 |---|---|
+| bin/henbit, lib/henbit/ | the sizing tool |
 | cells/*.spice | hand-written SPICE subcircuits: drv_core, drv_io, replica, and the top driver_slice |
 | cells/sizes.tcl | the sizes, read by the layout scripts; tests/test_sizes.py holds it equal to the netlists |
 | layout/*.tcl | Magic Tcl, one script per cell and the top; `make layout` writes build/gds/driver_slice.gds |
@@ -132,12 +162,13 @@ What exists now:
 - The S-parameter bench and the power sweep. signoff measures gain, K, mu, OP1dB, Cin change, AM-PM,
   device stress and efficiency on the extracted slice at the three corners; doc/sizing.md gives the figures.
 - The fault cn_tripled, which must fail the row k.
+- `henbit gmid`, the sizing tool's device tables.
 - The schematic netlists and the tank file are hand-written. `make netlists` only checks that they are there.
 
 Not met yet: OP1dB at ss_hot and tt, and device stress at every corner (signoff/pending gives the figures).
 
 Not built yet:
-- The `henbit` command and its sub-commands ("henbit-bias: architecture", section 2).
+- The sub-commands of `henbit` other than gmid ("henbit-bias: architecture", section 2).
 - The trim, dac, startup and psr benches, the reference, the DAC, the views and the release.
 - K and mu are measured at the one bias point that the ibias port gives, not yet at each DAC code.
 
