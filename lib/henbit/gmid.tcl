@@ -131,7 +131,7 @@ proc henbit::gmid::tables {plan} {
             set name [format gmid_%s_L%.2f_%s [dict get $plan device] $l $corner]
             set table [dict create l $l corner $corner temp $temp path [table_path $plan $l $corner]]
             lappend jobs [dict create folder [henbit::ngspice::folder $name] deck [deck $plan $table] \
-                done [list henbit::gmid::finish $plan $table [clock milliseconds]]]
+                done [list henbit::gmid::finish $plan $table]]
         }
     }
     henbit::ngspice::run_all $jobs [dict get $plan jobs]
@@ -284,7 +284,7 @@ proc henbit::gmid::rows {plan folder} {
 }
 
 # Writes a finished table under a temporary name and moves it into place whole.
-proc henbit::gmid::finish {plan table started folder log} {
+proc henbit::gmid::finish {plan table folder log seconds} {
     variable columns
     variable units
     variable frequency
@@ -308,7 +308,6 @@ proc henbit::gmid::finish {plan table started folder log} {
     close $handle
     file rename -force $part $path
     file delete {*}[glob -nocomplain -directory $folder *.raw]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts stderr [format "henbit gmid: %s, %s points in %.1f s" [file tail $path] [llength $rows] $seconds]
 }
 

@@ -22,9 +22,9 @@ proc henbit::ngspice::folder {name} {
     return $folder
 }
 
-# Runs each job, a dict of folder, deck (its text) and done (a command that gets the folder and
-# the log), with at most WORKERS ngspice processes at once. The first failure stops the rest
-# and fails the command.
+# Runs each job, a dict of folder, deck (its text) and done (a command that gets the folder, the
+# log and the run's seconds), with at most WORKERS ngspice processes at once. The first failure
+# stops the rest and fails the command.
 proc henbit::ngspice::run_all {jobs workers} {
     variable running
     variable queue
@@ -72,6 +72,7 @@ proc henbit::ngspice::start {job} {
     }
     fconfigure $channel -blocking 0
     dict set job log ""
+    dict set job started [clock milliseconds]
     fileevent $channel readable [list henbit::ngspice::collect $channel $job]
     lappend channels $channel
     incr running
@@ -99,7 +100,8 @@ proc henbit::ngspice::collect {channel job} {
                 set line "exit status [lindex $::errorCode 2]"
             }
             set failure "ngspice failed in $folder: [string trim $line]"
-        } elseif {[catch {{*}[dict get $job done] $folder $log} message options]} {
+        } elseif {[catch {{*}[dict get $job done] $folder $log \
+                [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]} message options]} {
             if {[dict get $options -errorcode] ne {HENBIT FAIL}} {
                 set failure "internal error on $folder: $message"
             } else {
