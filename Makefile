@@ -8,14 +8,15 @@ CONFIG := signoff/driver.toml
 
 .DEFAULT_GOAL := all
 # layout, like venv and signoff, is also a folder here: phony, or make would call it up to date.
-.PHONY: all venv netlists layout gmid test signoff probes
+.PHONY: all venv netlists layout gmid test signoff probes study
 
 all: venv netlists layout signoff
 
 # The layout's targets are the layout's owner's. A missing layout/layout.mk stops make with its
-# name; only `make venv`, `make gmid` and `make probes`, which need no layout, read without it.
+# name; only `make venv`, `make gmid`, `make probes` and `make study`, which need no layout, read
+# without it.
 ifneq ($(MAKECMDGOALS),)
-NEEDS_LAYOUT := $(filter-out venv gmid probes,$(MAKECMDGOALS))
+NEEDS_LAYOUT := $(filter-out venv gmid probes study,$(MAKECMDGOALS))
 else
 NEEDS_LAYOUT := all
 endif
@@ -47,12 +48,15 @@ gmid: venv
 	  bin/henbit gmid $$device -L {0.45 0.6 1.0} -corners {tt ss ff} -plot || exit 1; \
 	done
 
-# pytest and signoff both run, so that one run shows both; either failing fails the target.
+# pytest and signoff run side by side, so that one run shows both and the long simulations of
+# each share the cores; either failing fails the target. pytest's output follows signoff's, and
 # signoff/pending is printed whenever signoff ran.
 test: venv netlists layout gmid
-	@status=0; \
-	venv/bin/python -m pytest -q tests || status=1; \
+	@status=0; mkdir -p build; \
+	venv/bin/python -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$tests || status=1; \
+	echo "--- pytest"; cat build/pytest.log; \
 	echo "--- signoff/pending"; cat signoff/pending || status=1; \
 	exit $$status
 
@@ -68,6 +72,8 @@ VS ?= 0.2
 # The slice the probes read: the schematic, or an extracted netlist such as the one that
 # `signoff extract signoff/driver.toml driver_slice` writes to build/extracted/driver_slice.spice.
 NETLIST ?= cells/driver_slice.spice
+# The tanks they read: a large-signal candidate has its own.
+TANKS ?= benches/tanks.spice
 corner_tt := mos_tt res_typ cap_typ 27 3.3
 corner_ss_hot := mos_ss res_wcs cap_wcs 125 3.135
 corner_ff_cold := mos_ff res_bcs cap_bcs -40 3.465
@@ -75,7 +81,7 @@ corner = $(word $(1),$(or $(corner_$(CORNER)),$(error CORNER=$(CORNER) is not on
 probes:
 	@mkdir -p build/probes; for deck in $(PROBES); do \
 	  copy=build/probes/$$(basename $$deck); \
-	  sed -e 's# cells/driver_slice.spice$$# $(NETLIST)#' \
+	  sed -e 's# cells/driver_slice.spice$$# $(NETLIST)#' -e 's# benches/tanks.spice$$# $(TANKS)#' \
 	      -e 's/ mos_tt$$/ $(call corner,1)/; s/ res_typ$$/ $(call corner,2)/; s/ cap_typ$$/ $(call corner,3)/' \
 	      -e 's/^\.end$$/.temp $(call corner,4)\n.param vdd=$(call corner,5) vs=$(VS)\n.end/' $$deck > $$copy; \
 	  echo "--- $$deck at $(CORNER)"; \
@@ -84,3 +90,17 @@ probes:
 	  if grep -E '^(Error|ERROR)|rror:' $$copy.log; then exit 1; fi; \
 	  grep -E '^[a-z_0-9]+ *= ' $$copy.log; \
 	done
+
+# A candidate of the large-signal study through the sp and pwr benches on its schematic:
+# make study CANDIDATE=NAME CORNER=ss_hot. An unknown name or corner stops make with one line.
+STUDY_CANDIDATES := $(notdir $(patsubst %/,%,$(dir $(wildcard study/large_signal/*/driver_slice.spice))))
+ifneq ($(filter study,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CANDIDATE),$(STUDY_CANDIDATES)),)
+$(error make study: unknown candidate '$(CANDIDATE)'; the candidates are $(STUDY_CANDIDATES))
+endif
+ifeq ($(filter $(CORNER),tt ss_hot ff_cold),)
+$(error make study: unknown corner '$(CORNER)'; the corners are tt ss_hot ff_cold)
+endif
+endif
+study: venv
+	@venv/bin/python study/large_signal/run.py $(CANDIDATE) $(CORNER)

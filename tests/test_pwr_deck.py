@@ -130,6 +130,7 @@ def test_standin_by_hand(standin_run):
     # DC: 4 mA a drain, 1.65 mA in the stand-in's divider, 100 uA into the replica's place
     p_dc = 3.3 * (8e-3 + 3.3 / 2000 + 100e-6)
     assert got["itail_ma"] == pytest.approx(8.0, rel=1e-3)
+    assert got["idd_ma"] == pytest.approx(1e3 * p_dc / 3.3, rel=1e-3)
     assert got["eff_pct"] == pytest.approx(100 * p_out / p_dc, rel=0.01)
 
     # Stress: M3's drain against its grounded source, x1, is the drain's DC plus its swing

@@ -21,7 +21,7 @@ def sweep(gain, pin=PIN, **columns):
     levels = []
     for k, (p, g) in enumerate(zip(pin, gain)):
         level = {"pin_dbm": p, "pout_dbm": p + g, "phase_deg": 10.0, "cin_inp": 1e-12, "cin_inn": 1e-12,
-                 "eff_pct": 10.0, "itail_ma": 8.0, "stress_v": 2.0, "stress_at": "M1 drain-source",
+                 "eff_pct": 10.0, "itail_ma": 8.0, "idd_ma": 9.0, "stress_v": 2.0, "stress_at": "M1 drain-source",
                  "vdb_v": 5.0, "spur_dbc": -90.0}
         for name, values in columns.items():
             level[name] = values[k]
@@ -218,9 +218,10 @@ def test_bad_plan_fails_with_one_line(tmp_path, capsys, plan, says):
 def test_run_shorter_than_its_plan_fails(tmp_path, capsys):
     write_plan(tmp_path, "levels 2 settle 30 measure 4")
     t = np.linspace(0, 40 / F0, 40 * 64 + 1)
-    rows = np.zeros((len(t), len(pwr.VECTORS)))
+    names = [*pwr.VECTORS, *pwr.stack_vectors(pwr.STACK)]
+    rows = np.zeros((len(t), len(names)))
     rows[:, 0] = t
-    (tmp_path / "pwr.raw").write_bytes(raw_bytes(list(pwr.VECTORS), rows))
+    (tmp_path / "pwr.raw").write_bytes(raw_bytes(names, rows))
     code, out, err = run_main(capsys, tmp_path)
     assert code == 1 and out == ""
     assert "level 2: the run ends" in err
@@ -325,3 +326,64 @@ def test_level_by_hand():
     assert got["cin_inn"] == pytest.approx(1.4e-12, rel=1e-3)
     assert got["eff_pct"] == pytest.approx(100 * 5e-3 / 33e-3, rel=1e-3)
     assert got["itail_ma"] == pytest.approx(8.0)
+    assert got["idd_ma"] == pytest.approx(10.0)
+
+
+# A stack of three devices a side
+
+THREE = """# device drain gate source
+M1 xdut.x1 inp vss
+M3 xdut.y1 xdut.c1 xdut.x1
+M5 outp xdut.e1 xdut.y1
+"""
+
+
+def test_stack_file(tmp_path):
+    (tmp_path / "stack.txt").write_text(THREE)
+    stack = pwr.read_stack(tmp_path / "stack.txt")
+    assert stack[0] == ("M1", "v(xdut.x1)", "v(inp)", None)
+    assert stack[2] == ("M5", "v(outp)", "v(xdut.e1)", "v(xdut.y1)")
+    assert pwr.stack_vectors(stack) == ["v(inp)", "v(outp)", "v(xdut.c1)", "v(xdut.e1)", "v(xdut.x1)",
+                                        "v(xdut.y1)"]
+
+
+@pytest.mark.parametrize("text, says", [("M1 xdut.x1 inp\n", "line 1: not 'NAME DRAIN GATE SOURCE'"),
+                                        ("# nothing\n", "no transistor")])
+def test_bad_stack_file(tmp_path, text, says):
+    (tmp_path / "stack.txt").write_text(text)
+    with pytest.raises(pwr.Fault, match=says):
+        pwr.read_stack(tmp_path / "stack.txt")
+
+
+def test_missing_stack_file_fails_with_one_line(tmp_path, capsys):
+    assert pwr.main(["--dir", str(tmp_path), "--f0", "1.75e9", "--rload", "100", "--stack",
+                     str(tmp_path / "none.txt")]) == 1
+    err = capsys.readouterr().err
+    assert len(err.strip().split("\n")) == 1 and "none.txt: missing" in err
+
+
+@pytest.mark.parametrize("peaks, device, kind, value", [
+    # The top device alone: its drain swings 2.0 V about 4.5 V, its source stays at 2.2 V
+    ({"v(outp)": 2.0}, "M5", "drain-source", 4.3),
+    # The middle one alone, its gate against its source
+    ({"v(xdut.c1)": 1.9, "v(xdut.e1)": 1.9, "v(xdut.y1)": 1.9, "v(outp)": 1.9}, "M3", "gate-source", 3.3),
+])
+def test_stress_in_a_three_device_stack(tmp_path, peaks, device, kind, value):
+    """Stack review S-1: the worst peak on one device of three; DC x1 1.0, c1 2.4, y1 2.2, e1 3.2, outp 4.5 V."""
+    (tmp_path / "stack.txt").write_text(THREE)
+    stack = pwr.read_stack(tmp_path / "stack.txt")
+    t = np.linspace(0, 4 / F0, 1025)
+    wave = np.sin(2 * math.pi * F0 * t)
+    dc = {"v(xdut.x1)": 1.0, "v(inp)": 0.9, "v(xdut.c1)": 2.4, "v(xdut.y1)": 2.2, "v(xdut.e1)": 3.2, "v(outp)": 4.5}
+    data = {name: level + peaks.get(name, 0.0) * wave for name, level in dc.items()}
+    peak, found, found_kind = pwr.peak_stress(data, np.ones(len(t), bool), stack)
+    assert (found, found_kind) == (device, kind)
+    assert peak == pytest.approx(value, abs=1e-3)
+
+
+def test_peak_of_each_device():
+    """M1's worst at the first level, M3's at the last within the 3 dB; the level beyond is out."""
+    m3 = [2.0] * 10 + [3.5, 7.0]
+    peaks = [{"M1": 3.0 if k == 0 else 1.0, "M3": m3[k]} for k in range(12)]
+    figures = pwr.sweep_figures(sweep(STRESS_GAIN, pin=STRESS_PIN, device_peaks=peaks))
+    assert figures["device_peaks"] == pytest.approx({"M1": 3.0, "M3": 3.5})

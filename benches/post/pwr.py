@@ -23,8 +23,7 @@ STACK = (
 TOP_DRAINS = ("v(outp)", "v(outn)")
 INPUTS = (("inp", "v(inp)", "i(vinp)"), ("inn", "v(inn)", "i(vinn)"))
 VECTORS = ("time", "v(src)", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(outp)", "v(outn)", "v(rfp)",
-           "v(rfn)", "v(vdd)", "i(vdd)", "i(lop)", "i(lon)", "v(xdut.x1)", "v(xdut.x2)", "v(xdut.c1)",
-           "v(xdut.c2)")
+           "v(rfn)", "v(vdd)", "i(vdd)", "i(lop)", "i(lon)")
 
 
 class Fault(Exception):
@@ -80,8 +79,31 @@ def read_plan(path):
     return levels, settle, measure
 
 
-def check_vectors(data, path):
-    for name in VECTORS:
+def read_stack(path):
+    """The RF-path transistors of a stack file: a line 'NAME DRAIN GATE SOURCE' each, in the
+    bench's nets, vss for its ground."""
+    if not os.path.isfile(path):
+        raise Fault(f"{path}: missing")
+    stack = []
+    for number, line in enumerate(open(path).read().split("\n"), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise Fault(f"{path}, line {number}: not 'NAME DRAIN GATE SOURCE'")
+        name, *nets = words
+        stack.append((name, *(None if net == "vss" else f"v({net.lower()})" for net in nets)))
+    if not stack:
+        raise Fault(f"{path}: no transistor")
+    return tuple(stack)
+
+
+def stack_vectors(stack):
+    return sorted({net for _, *nets in stack for net in nets if net is not None})
+
+
+def check_vectors(data, path, stack=STACK):
+    for name in (*VECTORS, *stack_vectors(stack)):
         if name not in data:
             raise Fault(f"{path}: vector {name} missing")
         if not np.all(np.isfinite(data[name])):
@@ -146,22 +168,27 @@ def check_covers(t, level, t1, f0):
         raise Fault(f"level {level + 1}: the run ends at {t[-1]:.4g} s, before its measured cycles end at {t1:.4g} s")
 
 
-def peak_stress(data, selection):
-    """(largest |V| of drain-source, drain-gate or gate-source, device, kind) over SELECTION."""
+def device_peaks(data, selection, stack=STACK):
+    """{device: (largest |V| of drain-source, drain-gate or gate-source, kind)} over SELECTION."""
     def volts(name):
         return 0.0 if name is None else data[name][selection]
-    worst = (-1.0, "", "")
-    for device, drain, gate, source in STACK:
-        for kind, value in (("drain-source", volts(drain) - volts(source)),
-                            ("drain-gate", volts(drain) - volts(gate)),
-                            ("gate-source", volts(gate) - volts(source))):
-            peak = float(np.max(np.abs(value)))
-            if peak > worst[0]:
-                worst = (peak, device, kind)
-    return worst
+    peaks = {}
+    for device, drain, gate, source in stack:
+        peaks[device] = max((float(np.max(np.abs(value))), kind)
+                            for kind, value in (("drain-source", volts(drain) - volts(source)),
+                                                ("drain-gate", volts(drain) - volts(gate)),
+                                                ("gate-source", volts(gate) - volts(source))))
+    return peaks
 
 
-def measure_level(data, level, plan, f0, rload):
+def peak_stress(data, selection, stack=STACK):
+    """(largest |V| of drain-source, drain-gate or gate-source, device, kind) over SELECTION."""
+    peaks = device_peaks(data, selection, stack)
+    device = max(peaks, key=lambda name: peaks[name][0])
+    return peaks[device][0], device, peaks[device][1]
+
+
+def measure_level(data, level, plan, f0, rload, stack=STACK):
     """Figures of one drive level over its measured cycles."""
     t = data["time"]
     t0, t1 = window(level, plan, f0)
@@ -186,8 +213,11 @@ def measure_level(data, level, plan, f0, rload):
         admittance = phasor(i_name) / phasor(v_name)
         cin[side] = admittance.imag / (2 * math.pi * f0)
     p_dc = -mean(t, data["v(vdd)"] * data["i(vdd)"], t0, t1)
+    idd = -mean(t, data["i(vdd)"], t0, t1)
     itail = -mean(t, data["i(lop)"] + data["i(lon)"], t0, t1)
-    stress, device, kind = peak_stress(data, selection)
+    peaks = device_peaks(data, selection, stack)
+    device = max(peaks, key=lambda name: peaks[name][0])
+    stress, kind = peaks[device]
     vdb = max(float(np.max(data[name][selection])) for name in TOP_DRAINS)
     spur = max(spur_dbc(t, wave, f0, t0, t1) for wave in (vout_wave, data["v(outp)"], data["v(outn)"]))
     return {
@@ -198,8 +228,10 @@ def measure_level(data, level, plan, f0, rload):
         "cin_inn": cin["inn"],
         "eff_pct": 100 * p_out / p_dc if p_dc > 0 else float("nan"),
         "itail_ma": 1e3 * itail,
+        "idd_ma": 1e3 * idd,
         "stress_v": stress,
         "stress_at": f"{device} {kind}",
+        "device_peaks": {name: peak for name, (peak, _) in peaks.items()},
         "vdb_v": vdb,
         "spur_dbc": spur,
     }
@@ -263,6 +295,8 @@ def sweep_figures(levels):
         "cin_change_pct": max(changes),
         "ampm_deg": ampm,
         "vds_peak_v": largest_up_to(pin, [level["stress_v"] for level in levels], stress_limit),
+        "device_peaks": {device: largest_up_to(pin, [level["device_peaks"][device] for level in levels], stress_limit)
+                         for device in levels[0].get("device_peaks", {})},
         "vdb_peak_v": largest_up_to(pin, [level["vdb_v"] for level in levels], stress_limit),
         "spur_dbc": max(level["spur_dbc"] for level in levels),
         "drain_eff_pct": interpolate(pin, efficiency, drive_1db),
@@ -270,18 +304,20 @@ def sweep_figures(levels):
         "gain_small_db": gain[0],
         "pin_op1db_dbm": drive_1db,
         "itail_op1db_ma": interpolate(pin, [level["itail_ma"] for level in levels], drive_1db),
+        "idd_small_ma": levels[0]["idd_ma"],
+        "idd_op1db_ma": interpolate(pin, [level["idd_ma"] for level in levels], drive_1db),
     }
 
 
-def measure_run(folder, f0, rload):
+def measure_run(folder, f0, rload, stack=STACK):
     """(per-level figures, sweep figures) of the run in FOLDER."""
     plan = read_plan(os.path.join(folder, "pwr_plan.txt"))
     path = os.path.join(folder, "pwr.raw")
     data = read_raw(path)
-    check_vectors(data, path)
+    check_vectors(data, path, stack)
     last = plan[0] - 1
     check_covers(data["time"], last, window(last, plan, f0)[1], f0)
-    levels = [measure_level(data, level, plan, f0, rload) for level in range(plan[0])]
+    levels = [measure_level(data, level, plan, f0, rload, stack) for level in range(plan[0])]
     return levels, sweep_figures(levels)
 
 
@@ -301,26 +337,31 @@ def parse_args(argv):
     parser.add_argument("--f0", default=os.environ.get("SIGNOFF_F0"), help="carrier in Hz (default: $SIGNOFF_F0)")
     parser.add_argument("--rload", default=os.environ.get("SIGNOFF_RLOAD"),
                         help="differential load and source impedance in ohm (default: $SIGNOFF_RLOAD)")
+    parser.add_argument("--stack", help="file of the RF-path transistors (default: M1 to M4 of driver_slice)")
     args = parser.parse_args(argv)
     if not args.dir:
         raise Fault("no run folder: give --dir or set SIGNOFF_DIR")
     args.f0 = positive_number(args.f0, "f0")
     args.rload = positive_number(args.rload, "rload")
+    args.stack = read_stack(args.stack) if args.stack else STACK
     return args
 
 
 def main(argv=None):
     try:
         args = parse_args(argv)
-        levels, figures = measure_run(args.dir, args.f0, args.rload)
+        levels, figures = measure_run(args.dir, args.f0, args.rload, args.stack)
     except Fault as fault:
         print(f"pwr post: {fault}", file=sys.stderr)
         return 1
     for name in ("op1db_dbm", "cin_change_pct", "ampm_deg", "vds_peak_v", "vdb_peak_v", "spur_dbc",
-                 "drain_eff_pct", "gain_expansion_db", "gain_small_db", "pin_op1db_dbm", "itail_op1db_ma"):
+                 "drain_eff_pct", "gain_expansion_db", "gain_small_db", "pin_op1db_dbm", "itail_op1db_ma",
+                 "idd_small_ma", "idd_op1db_ma"):
         print(f"{name} = {figures[name]:.6g}")
     print("# level pin_dbm pout_dbm gain_db phase_deg cin_inp_ff cin_inn_ff itail_ma stress_v spur_dbc",
           file=sys.stderr)
+    peaks = ", ".join(f"{device} {peak:.3f} V" for device, peak in figures["device_peaks"].items())
+    print(f"# peak by device up to {figures['pin_op1db_dbm'] + STRESS_PAST_DB:.2f} dBm: {peaks}", file=sys.stderr)
     for k, level in enumerate(levels):
         print(f"# {k + 1} {level['pin_dbm']:.2f} {level['pout_dbm']:.2f} "
               f"{level['pout_dbm'] - level['pin_dbm']:.3f} {level['phase_deg']:.2f} {1e15 * level['cin_inp']:.1f} "

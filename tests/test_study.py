@@ -1,0 +1,44 @@
+"""The large-signal study: its make target's refusals, and its candidates' ports."""
+import re
+import subprocess
+
+import pytest
+
+import kit
+
+CANDIDATES = sorted(path.parent.name for path in (kit.ROOT / "study/large_signal").glob("*/driver_slice.spice"))
+
+
+def ports(path):
+    """The port list of the subcircuit driver_slice in the netlist at PATH."""
+    found = re.findall(r"(?im)^\.subckt\s+driver_slice\s+(.*)$", path.read_text())
+    assert len(found) == 1, path
+    return found[0].split()
+
+
+def make_study(candidate, corner):
+    done = subprocess.run(["make", "--no-print-directory", "study", f"CANDIDATE={candidate}", f"CORNER={corner}"],
+                          cwd=kit.ROOT, capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_there_are_three_candidates_or_more():
+    assert len(CANDIDATES) >= 3, CANDIDATES
+
+
+@pytest.mark.parametrize("candidate", CANDIDATES)
+def test_candidate_ports_equal_the_slice(candidate):
+    assert ports(kit.ROOT / "study/large_signal" / candidate / "driver_slice.spice") == \
+        ports(kit.ROOT / "cells/driver_slice.spice")
+
+
+def test_unknown_candidate_fails_with_one_line():
+    code, out, err = make_study("nosuch", "tt")
+    assert code != 0 and out == ""
+    assert len(err.strip().split("\n")) == 1 and "unknown candidate 'nosuch'" in err
+
+
+def test_unknown_corner_fails_with_one_line():
+    code, out, err = make_study(CANDIDATES[0], "warm")
+    assert code != 0 and out == ""
+    assert len(err.strip().split("\n")) == 1 and "unknown corner 'warm'" in err

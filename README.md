@@ -27,7 +27,7 @@ The specification's limits are in the locked specification of the driver slice; 
 | `make test` | the same set-up and build and the device tables (`make gmid`), runs pytest, runs `signoff run signoff/driver.toml` whole, then prints signoff/pending |
 
 `make test` fails when pytest fails or when signoff exits non-zero.
-It prints signoff/pending whenever signoff ran.
+pytest and signoff run side by side; pytest's output comes after signoff's, and signoff/pending is printed whenever signoff ran.
 CI runs `bash .ci/run`: it checks the tools, runs `make venv`, then `make test`, and prints the wall time and `nproc`.
 
 The last line of signoff is the verdict:
@@ -125,12 +125,13 @@ The post script integrates each vector over the measured cycles of each level an
 | `op1db_dbm` | output power into the 100 ohm load where the gain is 1 dB below the first level's, straight between levels |
 | `cin_change_pct` | largest change of Cin per side up to the OP1dB drive; Cin = Im(I_inp / V_inp) / (2 pi f0), V_inp from inp to vss |
 | `ampm_deg` | largest change of the phase of V_out relative to V_in (inp to inn) up to the OP1dB drive |
-| `vds_peak_v` | largest drain-source, drain-gate or gate-source voltage of M1 to M4 up to 3 dB past the OP1dB drive |
+| `vds_peak_v` | largest drain-source, drain-gate or gate-source voltage of M1 to M4 (or of the transistors that `--stack FILE` lists) up to 3 dB past the OP1dB drive |
 | `vdb_peak_v` | peak of the top devices' drains against vss over the same levels |
 | `spur_dbc` | largest line between the harmonics of f0, up to the 5th, over every level, relative to the fundamental |
 | `drain_eff_pct` | power into the load over the power from vdd, at the OP1dB drive |
 | `gain_expansion_db` | largest rise of the gain above the first level's |
 | `gain_small_db`, `pin_op1db_dbm`, `itail_op1db_ma` | the first level's gain, the OP1dB drive, and the drains' average current there |
+| `idd_small_ma`, `idd_op1db_ma` | the current from vdd at the first level and at the OP1dB drive |
 
 A missing, empty or garbled file, a missing vector, a NaN, a run shorter than its plan, a first level less than 20 dB below the OP1dB drive, no 1 dB point within the list, or a last level less than 3 dB past the OP1dB drive: exit status 1, one line on stderr, and no figure.
 A table of every level goes to stderr.
