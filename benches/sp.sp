@@ -63,6 +63,9 @@ F2b p2 0 E2b 0.5
 set num_threads=1
 * Quiescent current: the sum through both tank inductors, with no RF drive
 op
+* Before the scaling: the replica's mirror error at its nominal feed
+let iq_unscaled_ma = -1000*(i(Lop) + i(Lon))
+print iq_unscaled_ma
 let ib_trim = itargetv / (2 * nrep_v) * itargetv / (-(i(Lop) + i(Lon)))
 alter Ib dc = $&ib_trim
 op
