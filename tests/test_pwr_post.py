@@ -313,6 +313,7 @@ def test_spur_on_any_watched_signal(signal):
     got = pwr.measure_level(level_record(2.0, 2.0, half_f0_on=signal), 0, (1, 1, 4), F0, 100.0)
     expected = {"v(outp)": 0.01 / 2.0, "v(outn)": 0.01 / 2.0, "v(rfp)": 0.01 / 1.0}[signal]
     assert got["spur_dbc"] == pytest.approx(20 * math.log10(expected), abs=0.5)
+    assert got["spur_at"] == {"v(outp)": "outp", "v(outn)": "outn", "v(rfp)": "out"}[signal] + " 0.5 f0"
 
 
 def test_level_by_hand():

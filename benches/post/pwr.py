@@ -143,15 +143,21 @@ def mean(t, y, t0, t1):
     return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2) / (t1 - t0))
 
 
-def spur_dbc(t, y, f0, t0, t1):
-    """Largest line between the harmonics of F0 over [T0, T1], in dB below the fundamental."""
+def spur_line(t, y, f0, t0, t1):
+    """(dBc, frequency over f0) of the largest line between the harmonics of F0 over [T0, T1]."""
     cycles = int(round((t1 - t0) * f0))
     fundamental = abs(fourier(t, y, f0, t0, t1))
     if fundamental == 0:
         raise Fault("no fundamental to refer the spectral lines to")
-    lines = [abs(fourier(t, y, k * f0 / cycles, t0, t1))
+    lines = [(abs(fourier(t, y, k * f0 / cycles, t0, t1)), k / cycles)
              for k in range(1, SPUR_HARMONICS * cycles) if k % cycles]
-    return 20 * math.log10(max(max(lines), 1e-30 * fundamental) / fundamental)
+    amplitude, ratio = max(lines)
+    return 20 * math.log10(max(amplitude, 1e-30 * fundamental) / fundamental), ratio
+
+
+def spur_dbc(t, y, f0, t0, t1):
+    """Largest line between the harmonics of F0 over [T0, T1], in dB below the fundamental."""
+    return spur_line(t, y, f0, t0, t1)[0]
 
 
 # One drive level
@@ -219,7 +225,8 @@ def measure_level(data, level, plan, f0, rload, stack=STACK):
     device = max(peaks, key=lambda name: peaks[name][0])
     stress, kind = peaks[device]
     vdb = max(float(np.max(data[name][selection])) for name in TOP_DRAINS)
-    spur = max(spur_dbc(t, wave, f0, t0, t1) for wave in (vout_wave, data["v(outp)"], data["v(outn)"]))
+    spur, spur_ratio, spur_on = max((*spur_line(t, wave, f0, t0, t1), name) for name, wave in
+                                    (("out", vout_wave), ("outp", data["v(outp)"]), ("outn", data["v(outn)"])))
     return {
         "pin_dbm": 10 * math.log10(p_in / 1e-3),
         "pout_dbm": 10 * math.log10(p_out / 1e-3),
@@ -234,6 +241,7 @@ def measure_level(data, level, plan, f0, rload, stack=STACK):
         "device_peaks": {name: peak for name, (peak, _) in peaks.items()},
         "vdb_v": vdb,
         "spur_dbc": spur,
+        "spur_at": f"{spur_on} {spur_ratio:g} f0",
     }
 
 
@@ -366,7 +374,7 @@ def main(argv=None):
         print(f"# {k + 1} {level['pin_dbm']:.2f} {level['pout_dbm']:.2f} "
               f"{level['pout_dbm'] - level['pin_dbm']:.3f} {level['phase_deg']:.2f} {1e15 * level['cin_inp']:.1f} "
               f"{1e15 * level['cin_inn']:.1f} {level['itail_ma']:.3f} {level['stress_v']:.3f} ({level['stress_at']}) "
-              f"{level['spur_dbc']:.1f}", file=sys.stderr)
+              f"{level['spur_dbc']:.1f} ({level['spur_at']})", file=sys.stderr)
     return 0
 
 
