@@ -136,6 +136,13 @@ The post script integrates each vector over the measured cycles of each level an
 A missing, empty or garbled file, a missing vector, a NaN, a run shorter than its plan, a first level less than 20 dB below the OP1dB drive, no 1 dB point within the list, or a last level less than 3 dB past the OP1dB drive: exit status 1, one line on stderr, and no figure.
 A table of every level goes to stderr.
 
+## The large-signal study
+
+The large-signal study holds candidate stacks under study/large_signal/NAME/, each with the ports of driver_slice and its own tanks.
+`make study CANDIDATE=NAME CORNER=ss_hot` runs one through the sp bench at -40, 27 and 125 C and the pwr bench at the corner's temperature, on its schematic, and prints every figure; build/study/NAME/CORNER.txt keeps them with the pwr post script's table of levels.
+An unknown name or corner stops make with one line.
+A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4, and its drive.spice moves the drive list up when its gain lies below the specification's window.
+
 ## Where things are
 
 | path | what |
@@ -153,6 +160,7 @@ A table of every level goes to stderr.
 | tests/faults/*.patch | planted faults that signoff applies to a copy of the project |
 | doc/sizing.md | the hand calculation behind every size, and the figures with the runs that made them |
 | doc/design_review.rst | the review table: each design-review finding and the test or run that covers it |
+| doc/large_signal.md, study/large_signal/ | the large-signal study: its candidates, their figures and the choice |
 
 ## State
 
@@ -167,6 +175,7 @@ What exists now:
 - The schematic netlists and the tank file are hand-written. `make netlists` only checks that they are there.
 
 Not met yet: OP1dB at ss_hot and tt, and device stress at every corner (signoff/pending gives the figures).
+The large-signal study's choice, stepup, meets them on its schematic; it is not drawn yet.
 
 Not built yet:
 - The sub-commands of `henbit` other than gmid ("henbit-bias: architecture", section 2).

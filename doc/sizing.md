@@ -211,7 +211,8 @@ The pwr bench (section 13) in the same signoff run:
 - Two second computations agree. The first level's gain (16.42, 13.83, 17.75 dB) is the sp bench's
   gain_db within 0.02 dB. The swing probe (benches/probe_swing.sp, one drive a run, on the extracted
   slice of commit 0f8c1fc) put OP1dB at about +6.9 dBm at ss_hot and M3 at 5.1 V at ff_cold.
-- The rows op1db and device_stress stay on signoff/pending; the large-signal study takes them up.
+- The rows op1db and device_stress stay on signoff/pending. The large-signal study finds a stack
+  that meets both on its schematic (its section 5); the slice here is not redrawn yet.
 
 ## 13. The power sweep: drive list, settling and time step
 
