@@ -11,7 +11,9 @@ commit 81539cc on 2026-12-20 between 03:10 and 03:12. The target writes the sp a
 candidate's tanks into build/study/NAME/ and runs `signoff sim ... --schematic` on them. Gain and
 the pwr figures are at the corner's own temperature; K and mu are the least over -40, 27 and 125 C.
 Device figures by hand come from the tables of `henbit gmid` (build/gmid, `make gmid`). Other probe
-figures come from `make probes CORNER=ss_hot NETLIST=... TANKS=...` on the same tree.
+figures come from `make probes CORNER=ss_hot NETLIST=... TANKS=...` on the same tree. The sizes
+themselves came from sweeps of the share, the gate's level, the lift and the inductor made with
+scratch scripts that the repository does not keep; no figure on this page comes from them.
 
 ## 1. What binds
 
