@@ -24,7 +24,7 @@ The specification's limits are in the locked specification of the driver slice; 
 | command as typed | does |
 |---|---|
 | `make` | set-up (the venv), checks the hand-written netlists, builds the layout from source, then `signoff run signoff/driver.toml` |
-| `make test` | the same set-up and build and the device tables (`make gmid`), runs pytest, runs `signoff run signoff/driver.toml` whole, then prints signoff/pending |
+| `make test` | the same set-up and build and the device tables (`make gmid`), then pytest and `signoff run signoff/driver.toml` whole side by side, then prints signoff/pending |
 
 `make test` fails when pytest fails or when signoff exits non-zero.
 pytest and signoff run side by side; pytest's output comes after signoff's, and signoff/pending is printed whenever signoff ran.
@@ -59,7 +59,7 @@ Each package of the plan is served on PyPI (checked with `pip download --no-deps
 | pytest | 9.2.0 | the tests |
 | numpy | 2.4.6 | the post scripts (mu in the sp post script) |
 | scikit-rf | 2.3.0 | reads the touchstone files; Rollett K (`Network.stability`) |
-| matplotlib | 3.11.2 | plots (planned: the long-form benches) |
+| matplotlib | 3.11.2 | the plots of `henbit gmid -plot` |
 
 scikit-rf 2.3 has no mu.
 benches/post/sp.py computes the Edwards-Sinsky mu with numpy: mu = (1 - |S11|^2) / (|S22 - Delta*conj(S11)| + |S12*S21|).
@@ -103,7 +103,7 @@ The columns are vgs, vds, vsb (V), id_w (A/m), gm_id, gds_id (1/V), ft (Hz), cgg
 Currents, gm and gds are the drain terminal's, and the capacitances come from an .ac at 10 MHz as Im(Y) / (2 pi f), overlap and junction included.
 A pmos table has negative vgs, vds, vsb and vth, and positive currents.
 Below threshold with VSB = 2 V the drain junction's leakage sets the current and gm_id can be negative there.
-The capacitance per width depends on the finger count: at VGS 0.9 V and VDS 1.0 V at tt, one finger of 10 um has 0.37 fF/um of Cgd and forty fingers 0.25 fF/um.
+The capacitance per width depends on the finger count, so a table of one finger overstates Cgd per width for a device of many fingers by about half: 3.7 fF for one finger of 10 um against 101 fF for forty (.ac probes at VGS 0.9 V and VDS 1.0 V at tt, run on 2026-12-20).
 
 A table is written under a temporary name and moved into place when whole.
 Bad input gets one line on stderr and exit status 2: an unknown device or corner, a length below the kit's least, a list that does not parse, no kit under PDK_ROOT, an ngspice that fails, or fewer points than asked.
