@@ -104,9 +104,10 @@ def test_pmos_signs(tables):
     assert rows[(-1.5, -1.0, 0.0)]["vth"] < 0
 
 
-@pytest.mark.xfail(strict=True, reason="miss: with VSB = 2 V the drain current below threshold is the drain "
-                   "junction's leakage, which falls as |VGS| rises, so gm_id is negative at 69 of 662 rows "
-                   "(VGS 0 to -0.68 V at tt)")
+@pytest.mark.xfail(strict=True, reason="miss: with VSB = 2 V the drain current deep below threshold is the "
+                   "drain's leakage, whose gate-induced part falls as |VGS| rises, so gm_id is negative at 69 of "
+                   "this table's 662 rows (VGS 0 to -0.68 V); the default tables show it at both devices, "
+                   "at every corner, mostly at VSB of 1 V or more")
 def test_pmos_gm_id_positive_everywhere(tables):
     _, rows = read_table(tables / "sg13_hv_pmos_L0.45_tt.csv")
     assert all(row["gm_id"] > 0 for row in rows.values())

@@ -102,7 +102,9 @@ Each table sweeps VGS from 0 to 3.3 V in 10 mV steps at every VDS and VSB; its h
 The columns are vgs, vds, vsb (V), id_w (A/m), gm_id, gds_id (1/V), ft (Hz), cgg_w, cgd_w, cdd_w (F/m) and vth (V).
 Currents, gm and gds are the drain terminal's, and the capacitances come from an .ac at 10 MHz as Im(Y) / (2 pi f), overlap and junction included.
 A pmos table has negative vgs, vds, vsb and vth, and positive currents.
-Below threshold with VSB = 2 V the drain junction's leakage sets the current and gm_id can be negative there.
+Deep below threshold the drain's leakage outweighs the channel's current, and gm_id is negative there. It shows where the body effect or the cold of the ff corner holds the channel's current lowest, mostly at VSB of 1 V or more.
+That leakage is the drain junction's, which VGS does not move, and the gate-induced drain leakage, which falls as the gate turns the channel on (an op at one pmos point at tt that printed PSP's igidl and ijd showed this; that probe is not kept).
+In the default tables of the CI run of commit 42ba7fa, 1 to 22% of each table's rows have negative gm_id, all of them at id_w below 1.5e-5 A/m, which is 0.15 nA for a finger of 10 um.
 The capacitance per width depends on the finger count, so a table of one finger overstates Cgd per width for a device of many fingers by about half: 3.7 fF for one finger of 10 um against 101 fF for forty (.ac probes at VGS 0.9 V and VDS 1.0 V at tt, run on 2026-12-20).
 
 A table is written under a temporary name and moved into place when whole.
