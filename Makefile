@@ -101,6 +101,12 @@ endif
 ifeq ($(filter $(CORNER),tt ss_hot ff_cold),)
 $(error make study: unknown corner '$(CORNER)'; the corners are tt ss_hot ff_cold)
 endif
+# The benches drive the slice's pins as they are now. The candidates drawn with the first slice's
+# pins ran on the benches of commit 81539cc, which the study record names.
+pins_of = $(shell sed -n 's/^\.subckt driver_slice //p' $(1))
+ifneq ($(call pins_of,study/large_signal/$(CANDIDATE)/driver_slice.spice),$(call pins_of,cells/driver_slice.spice))
+$(error make study: candidate '$(CANDIDATE)' has the first slice's pins; its figures came from the benches of commit 81539cc (the large-signal study record, section 3))
+endif
 endif
 study: venv
 	@venv/bin/python study/large_signal/run.py $(CANDIDATE) $(CORNER)

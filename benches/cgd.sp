@@ -4,7 +4,7 @@ Cgd probe: whole gate-drain capacitance of M1 at its operating point
 * and fringe capacitance are in it. PSP's own [cgd] leaves them out.
 * Run by hand: ngspice -b benches/cgd.sp (with the kit's .spiceinit beside it or in
 * SPICE_USERINIT_DIR, and the models given as below).
-.param f0=1.75e9 id=4e-3 vds=1.17 wtot=400u ng=40 lg=0.45u
+.param f0=1.75e9 id=4e-3 vds=1.74 wtot=400u ng=40 lg=0.45u
 .lib cornerMOShv.lib mos_tt
 
 Vg g 0 dc 0.9 ac 0

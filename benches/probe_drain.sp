@@ -10,7 +10,7 @@ Drain probe: admittance of each drain node at f0, tanks out, load on the taps
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias {ibq}
-Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
 * DC feed with no AC effect; a differential AC current of 1 A into the drains
 Lop outp vdd 1
 Lon outn vdd 1
@@ -21,6 +21,8 @@ Rln rfn 0 {rload/2}
 .param rload=100
 Cgp inp 0 1u
 Cgn inn 0 1u
+Rsp rfinp 0 {rload/2}
+Rsn rfinn 0 {rload/2}
 .csparam f0v={f0}
 .csparam itargetv={itarget}
 .csparam ibqv={ibq}

@@ -1,7 +1,7 @@
 Gate probe: admittance of each gate at f0 with the output tank, and the ratios of the stack
 * For the sizing (the sizing notes, sections 5 and 7): the gate's capacitance and resistance per
-* side, l_in = 1 / (w0^2 * C), the drain's and M1 drain's swing per gate volt, and the share of
-* the drain swing on the cascode gate.
+* side with the source's 50 ohm behind Cs, the gate tank l_in = 1 / (w0^2 * C), the drain's and
+* M1 drain's swing per gate volt, and the share of the drain swing on the cascode gate.
 * Run from the project's root: make probes
 .param f0=1.75e9 vdd=3.3 itarget=8e-3 nrep=40 ibq='itarget/(2*nrep)' q_tank=10 rload=100
 .lib cornerMOShv.lib mos_tt
@@ -13,13 +13,16 @@ Gate probe: admittance of each gate at f0 with the output tank, and the ratios o
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias {ibq}
-Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
 Lop outp op_r {l_out}
 Rop op_r vdd {rout_tank}
 Lon outn on_r {l_out}
 Ron on_r vdd {rout_tank}
 Rlp rfp 0 {rload/2}
 Rln rfn 0 {rload/2}
+* The source's 50 ohm on each source pin, behind Cs: part of what the gate tank resonates
+Rsp rfinp 0 {rload/2}
+Rsn rfinn 0 {rload/2}
 * Differential gate drive, 1 V across the pair
 Vgp gp 0 dc 0 ac 0.5
 Vgn gn 0 dc 0 ac -0.5

@@ -13,24 +13,22 @@ Swing probe: output power and peak device voltages at one drive, one transient
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias {ibq}
-Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
 Lop outp op_r {l_out}
 Rop op_r vdd {rout_tank}
 Lon outn on_r {l_out}
 Ron on_r vdd {rout_tank}
 Rlp rfp 0 {rload/2}
 Rln rfn 0 {rload/2}
-* Source halves in antiphase, 50 ohm each, with the input tank and DC blocks of the sp bench
+* Source halves in antiphase, 50 ohm each, on the source pins; the gate tank of the sp bench
 Vsp sp 0 dc 0 sin(0 {vs} {f0})
 Vsn sn 0 dc 0 sin(0 {-vs} {f0})
-Rsp sp ap {rload/2}
-Rsn sn an {rload/2}
-Lia ap ia_r {l_in}
-Ria ia_r 0 {rin_tank}
-Lib an ib_r {l_in}
-Rib ib_r 0 {rin_tank}
-Cbp ap inp 10n
-Cbn an inn 10n
+Rsp sp rfinp {rload/2}
+Rsn sn rfinn {rload/2}
+Lgp inp gp_r {l_in}
+Rgp gp_r inc {rin_tank}
+Lgn inn gn_r {l_in}
+Rgn gn_r inc {rin_tank}
 .csparam itargetv={itarget}
 .csparam ibqv={ibq}
 .csparam f0v={f0}

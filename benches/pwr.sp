@@ -1,7 +1,6 @@
 Power sweep bench of driver_slice: OP1dB, Cin change, AM-PM, device stress and efficiency at f0
 * One transient whose drive steps through a fixed list of levels; benches/post/pwr.py reads pwr.raw
-* and prints the figures. Ideal elements live only here: sources, baluns, DC blocks, the load and
-* the tanks.
+* and prints the figures. Ideal elements live only here: sources, baluns, the load and the tanks.
 
 .param f0=1.75e9 q_tank=10 rload=100 itarget=8e-3 vdd=3.3
 * Replica ratio, as in benches/sp.sp: each side carries about 40 times ibias, scaled once below.
@@ -15,10 +14,10 @@ Power sweep bench of driver_slice: OP1dB, Cin change, AM-PM, device stress and e
 * the greatest (the sizing notes, section 13).
 .param p1=-35 p2=-25 p3=-18 p4=-14 p5=-12 p6=-10.5 p7=-9.5 p8=-8.5 p9=-7.5 p10=-6.5
 .param p11=-5.5 p12=-4.5 p13=-3.5 p14=-2 p15=0 p16=3
-* Cycles a level is held before its 4 measured cycles: five time constants of the cascode gates'
-* common-mode bias network, the slowest that the drive moves (17.1 cycles at ss_hot; the sizing
-* notes, section 13).
-.param settle=90 measure=4
+* Cycles a level is held before its 4 measured cycles: at least five time constants of every network
+* that the drive moves. The slowest, the centre tap at ss_hot on the extracted slice, takes 3.6 cycles
+* (the sizing notes, section 13): 40 cycles are eleven of them.
+.param settle=40 measure=4
 * Levels simulated, from the first
 .param levels=16
 .param t_level='(settle+measure)/f0'
@@ -27,7 +26,7 @@ Power sweep bench of driver_slice: OP1dB, Cin change, AM-PM, device stress and e
 Vdd vdd 0 {vdd}
 Ib vdd ibias {itarget/(2*nrep)}
 
-Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
 
 * Output tank, per side: L to vdd with its series loss
 Lop outp op_r {l_out}
@@ -58,20 +57,23 @@ Venv env 0 pwl(0 {amp(p1)}
 Bsrc src 0 v = v(env) * sin(2 * 3.14159265358979 * f0 * time)
 Rsrc src p1 {rload}
 
-* Input: ideal 1:1 balun, DC blocks, the input tank to ground on the port side, and a 0 V
-* source in each input lead that gives the current into inp and inn
+* Input: ideal 1:1 balun onto the source pins, through a 0 V source in each lead that gives the
+* current into the pin
 E1a a1 0 p1 0 0.5
 E1b b1 0 p1 0 -0.5
 F1a p1 0 E1a -0.5
 F1b p1 0 E1b 0.5
-Cb1a a1 ka 10n
-Cb1b b1 kb 10n
-Vinp ka inp 0
-Vinn kb inn 0
-Lia a1 ia_r {l_in}
-Ria ia_r 0 {rin_tank}
-Lib b1 ib_r {l_in}
-Rib ib_r 0 {rin_tank}
+Vsrcp a1 rfinp 0
+Vsrcn b1 rfinn 0
+
+* Gate tank, per side from each gate to the centre tap inc, L with its series loss; a 0 V source
+* at each gate gives the current from the tank into the gate
+Vtankp gp inp 0
+Vtankn gn inn 0
+Lgp gp gp_r {l_in}
+Rgp gp_r inc {rin_tank}
+Lgn gn gn_r {l_in}
+Rgn gn_r inc {rin_tank}
 
 * Output: ideal 1:1 balun on rfp/rfn into the 100 ohm differential load
 E2a rfp 0 p2 0 0.5
@@ -95,8 +97,8 @@ Rload p2 0 {rload}
 .option rshunt=1e12
 * KLU solves the extracted slice's matrix in about 60% of the time that the default solver takes
 .option klu
-.save v(src) v(inp) v(inn) i(Vinp) i(Vinn) v(outp) v(outn) v(rfp) v(rfn) v(vdd) i(Vdd) i(Lop) i(Lon)
-+ v(xdut.x1) v(xdut.x2) v(xdut.c1) v(xdut.c2)
+.save v(src) v(rfinp) v(rfinn) v(inp) v(inn) i(Vsrcp) i(Vsrcn) i(Vtankp) i(Vtankn)
++ v(inc) v(outp) v(outn) v(rfp) v(rfn) v(vdd) i(Vdd) i(Lop) i(Lon) v(xdut.x1) v(xdut.x2) v(xdut.c1) v(xdut.c2)
 
 .control
 set num_threads=1

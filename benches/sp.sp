@@ -1,10 +1,11 @@
 S-parameter bench of driver_slice: gain at f0, K and mu differential and common mode
-* Ports: 100 ohm differential (rload) through ideal 1:1 baluns; the common-mode two-port
-* uses the mixed-mode impedance rload/4 (25 ohm for rload = 100 ohm).
-* Gain: |S21|^2 at f0 with the input tank (architecture section 3).
-* K and mu: taken at inp/inn with no input tank, so that the tank's loss does not count
-* as the slice's own (second review of the plan, case 1).
-* Ideal elements live only here: sources, ports, baluns, DC blocks, tank L and its series R.
+* Ports: 100 ohm differential (rload) through ideal 1:1 baluns on the source pins rfinp/rfinn and
+* the taps rfp/rfn; the common-mode two-port uses the mixed-mode impedance rload/4 (25 ohm for
+* rload = 100 ohm).
+* Gain: |S21|^2 at f0 with the gate tank at q_tank (architecture section 3).
+* K, mu and their common-mode twins: the gate tank lossless, its L kept, so that the tank's loss
+* does not count as the slice's own (review of the input network, I-3).
+* Ideal elements live only here: sources, ports, baluns, tank L and its series R.
 
 .param f0=1.75e9 q_tank=10 rload=100 itarget=8e-3 vdd=3.3
 * Replica ratio: M1 has 40 fingers, the replica one, so each side carries about 40 times ibias.
@@ -18,7 +19,7 @@ S-parameter bench of driver_slice: gain at f0, K and mu differential and common 
 Vdd vdd 0 {vdd}
 Ib vdd ibias {itarget/(2*nrep)}
 
-Xdut vdd 0 inp inn outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
 
 * Output tank, per side: L to vdd with its series loss
 Lop outp op_r {l_out}
@@ -26,19 +27,21 @@ Rop op_r vdd {rout_tank}
 Lon outn on_r {l_out}
 Ron on_r vdd {rout_tank}
 
-* Input port: ideal 1:1 balun (differential as written; the control block turns it to common
-* mode), DC blocks, and the input tank to ground on the port side
+* Gate tank, per side from each gate to the centre tap inc: L with its series loss. The gates
+* take their DC through it from inc.
+Lgp inp gp_r {l_in}
+Rgp gp_r inc {rin_tank}
+Lgn inn gn_r {l_in}
+Rgn gn_r inc {rin_tank}
+
+* Input port: ideal 1:1 balun straight onto the source pins (differential as written; the control
+* block turns it to common mode). Each pin has its own DC path to vss in the slice, so the
+* balun's 0 V meets no DC and needs no block.
 V1 p1 0 dc 0 ac 1 portnum 1 z0={rload}
-E1a a1 0 p1 0 0.5
-E1b b1 0 p1 0 -0.5
+E1a rfinp 0 p1 0 0.5
+E1b rfinn 0 p1 0 -0.5
 F1a p1 0 E1a -0.5
 F1b p1 0 E1b 0.5
-Cb1a a1 inp 10n
-Cb1b b1 inn 10n
-Lia a1 ia_r {l_in}
-Ria ia_r 0 {rin_tank}
-Lib b1 ib_r {l_in}
-Rib ib_r 0 {rin_tank}
 
 * Output port: ideal 1:1 balun on rfp/rfn, which the tap capacitors isolate from the drains' DC
 V2 p2 0 dc 0 ac 0 portnum 2 z0={rload}
@@ -72,17 +75,17 @@ op
 let iq_ma = -1000*(i(Lop) + i(Lon))
 print iq_ma
 set iq_ref = $&iq_ma
-* Gain: differential, input tank in, at f0
+* Gain: differential, gate tank at q_tank, at f0
 sp lin 1 $&f0v $&f0v
 let Rbase = rdm
 wrs2p sp_gain.s2p
-* K and mu: differential, no input tank (its loss is the predriver's, not the slice's)
-alter Ria = 1e12
-alter Rib = 1e12
+* K and mu: differential, gate tank lossless (a milliohm of series R against 74 ohm of reactance)
+alter Rgp = 1e-3
+alter Rgn = 1e-3
 op
 let iq_now = -1000*(i(Lop) + i(Lon))
 if abs(iq_now - $iq_ref) > 0.01 * $iq_ref
-  echo "Error: the operating point moved after the input tank was taken out"
+  echo "Error: the operating point moved after the gate tank's loss was taken out"
   quit 1
 end
 sp dec 50 1e8 1e10
@@ -91,7 +94,7 @@ wrs2p sp_dm.s2p
 sp lin 1 $&f0v $&f0v
 let Rbase = rdm
 wrs2p sp_dm_f0.s2p
-* Common mode, no input tank: both sides driven alike, mixed-mode port impedance rload/4
+* Common mode, gate tank lossless: both sides driven alike, mixed-mode port impedance rload/4
 alter E1a gain = 1
 alter E1b gain = 1
 alter F1a gain = -1

@@ -2,8 +2,8 @@
 .include drv_core.spice
 .include drv_io.spice
 .include replica.spice
-.subckt driver_slice vdd vss inp inn outp outn rfp rfn ibias
+.subckt driver_slice vdd vss rfinp rfinn inp inn inc outp outn rfp rfn ibias
 Xcore outp outn inp inn x1 x2 c1 c2 vss drv_core
-Xio outp outn rfp rfn inp inn ibias c1 c2 vdd vss drv_io
-Xrep ibias vss replica
+Xio outp outn rfp rfn rfinp rfinn inp inn inc vb c1 c2 vcas vdd vss drv_io
+Xrep ibias vb vcas vdd vss replica
 .ends driver_slice

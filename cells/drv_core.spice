@@ -9,6 +9,6 @@ XM1 x1 g1 vss vss sg13_hv_nmos w=400u l=0.45u ng=40
 XM2 x2 g2 vss vss sg13_hv_nmos w=400u l=0.45u ng=40
 XM3 d1 c1 x1 vss sg13_hv_nmos w=300u l=0.6u ng=40
 XM4 d2 c2 x2 vss sg13_hv_nmos w=300u l=0.6u ng=40
-XCN1 g1 x2 cap_cmim w=8.0u l=8.0u
-XCN2 g2 x1 cap_cmim w=8.0u l=8.0u
+XCN1 g1 x2 cap_cmim w=7.75u l=7.75u
+XCN2 g2 x1 cap_cmim w=7.75u l=7.75u
 .ends drv_core

@@ -1,32 +1,35 @@
-* drv_io: gate bias resistors, output tap divider, tap resistors and cascode gate bias.
-* Hand-written; the sizing notes give each size, cells/sizes.tcl holds the same numbers.
-* Ports: d1 d2 drains (outp outn); rfp rfn tap outputs; g1 g2 gates (inp inn);
-* vb bias line from the replica; c1 c2 cascode gates; vdd vss.
-* rppd bodies sit on the substrate, so their third node is vss.
-.subckt drv_io d1 d2 rfp rfn g1 g2 vb c1 c2 vdd vss
-* Rb: bias line to each gate
-XRB1 vb g1 vss rppd w=1u l=40u b=0
-XRB2 vb g2 vss rppd w=1u l=40u b=0
-* C1 from each drain to its tap, C2 from the tap to vss: lifts 50 ohm per side to the drain
-XC11 d1 rfp cap_cmim w=18u l=18u
-XC12 d2 rfn cap_cmim w=18u l=18u
-XC21 rfp vss cap_cmim w=24u l=24u
-XC22 rfn vss cap_cmim w=24u l=24u
+* drv_io: the input's series caps and DC paths, gate bias, common-mode damping, output lift and
+* cascode gate bias. Hand-written; the sizing notes give each size, cells/sizes.tcl holds the same.
+* Ports: d1 d2 drains (outp outn); rfp rfn tap outputs; s1 s2 source pins (rfinp rfinn);
+* g1 g2 gates (inp inn); gc the gate tank's centre tap (inc); vb bias line from the replica;
+* c1 c2 cascode gates; vcas their DC level, which the replica's cascode shares; vdd vss.
+* A cap_cmim's first node is its top plate; rppd bodies sit on the substrate, so their third
+* node is vss.
+.subckt drv_io d1 d2 rfp rfn s1 s2 g1 g2 gc vb c1 c2 vcas vdd vss
+* Cs: source pin to gate, the series arm of the input match; Rs: each source pin's DC path
+XCS1 g1 s1 cap_cmim w=20u l=20u
+XCS2 g2 s2 cap_cmim w=20u l=20u
+XRS1 s1 vss vss rppd w=1u l=40u b=0
+XRS2 s2 vss vss rppd w=1u l=40u b=0
+* Rb: bias line to each gate, the gates' DC level without a tank
+XRB1 vb g1 vss rppd w=1u l=3u b=0
+XRB2 vb g2 vss rppd w=1u l=3u b=0
+* Common-mode damping: the centre tap carries only common-mode current, so Rcm there loads no
+* differential signal; Cdec holds the bias line at AC ground behind it
+XRCM gc vb vss rppd w=2u l=0.75u b=0
+XCD vb vss cap_cmim w=36u l=15u
+* C1 alone from each drain to its tap: 50 ohm lifted to about 600 ohm per side
+XC11 d1 rfp cap_cmim w=19.3u l=19.3u
+XC12 d2 rfn cap_cmim w=19.3u l=19.3u
 * Rt: a DC path for each tap, and loss that keeps mu above 1 where the tank shorts the drain
 XRT1 rfp vss vss rppd w=1u l=9.5u b=0
 XRT2 rfn vss vss rppd w=1u l=9.5u b=0
-* Common-mode damping at the gates: Ccm from each gate to mcm, Rcm from mcm to vss. The
-* differential signal leaves mcm at AC ground and sees only Ccm; the common mode, which the
-* cross-coupled C_N feeds back with twice Cgd, is loaded by Rcm (the sizing notes, section 7)
-XCM1 g1 mcm cap_cmim w=21.6u l=21.6u
-XCM2 g2 mcm cap_cmim w=21.6u l=21.6u
-XRCM mcm vss vss rppd w=10u l=2.2u b=0
-* Cascode gate bias: divider to vcas, a feed resistor per side, and a bypass per side that
-* leaves part of the drain swing on the cascode gate (design review DR-3)
-XRDT vdd vcas vss rppd w=2u l=10.6u b=0
-XRDB vcas vss vss rppd w=2u l=28.5u b=0
+* Cascode gate bias: divider to 0.93 VDD, a feed resistor per side, and a bypass that leaves
+* about 0.4 of the drain swing on each cascode gate
+XRDT vdd vcas vss rppd w=1u l=4.0u b=0
+XRDB vcas vss vss rppd w=1u l=54.9u b=0
 XRC1 vcas c1 vss rppd w=1u l=3.8u b=0
 XRC2 vcas c2 vss rppd w=1u l=3.8u b=0
-XCB1 c1 vss cap_cmim w=40u l=40u
-XCB2 c2 vss cap_cmim w=40u l=40u
+XCB1 c1 vss cap_cmim w=10.5u l=10.5u
+XCB2 c2 vss cap_cmim w=10.5u l=10.5u
 .ends drv_io

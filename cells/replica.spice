@@ -1,6 +1,9 @@
-* replica: one finger of M1 (same finger width and length), diode-connected.
-* Hand-written. M1 has 40 such fingers, so each side carries 40 times the current into
-* ibias. The DAC and the reference replace the bench's source on ibias later.
-.subckt replica ibias vss
-XMR ibias ibias vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+* replica: M1's finger under M3's finger, its gate at vcas, so that the finger's drain sits where
+* M1's does. A follower MF sets the gates' bias vb from the cascode's drain, which the current
+* ibias holds at the replica's current. Hand-written. M1 has 40 such fingers.
+.subckt replica ibias vb vcas vdd vss
+XMR xr vb vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+XMRC ibias vcas xr vss sg13_hv_nmos w=7.5u l=0.6u ng=1
+XMF vdd ibias vb vss sg13_hv_nmos w=2u l=0.45u ng=1
+XRF vb vss vss rppd w=0.5u l=10u b=0
 .ends replica

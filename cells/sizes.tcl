@@ -14,33 +14,44 @@ set m3_nf 40
 set m3_l 0.6
 
 # C_N: cap_cmim, square, equal to the whole Cgd of M1 (design review DR-1)
-set cn_side 8.0
+set cn_side 7.75
 
-# C1: series tap capacitor from each drain to rfp/rfn; C2: shunt from rfp/rfn to vss
-set c1_side 18.0
-set c2_side 24.0
+# Cs: cap_cmim from each source pin to its gate; Rs: rppd from each source pin to vss
+set cs_side 20.0
+set rs_w 1.0
+set rs_l 40.0
+
+# Rb: rppd from the bias line to each gate
+set rb_w 1.0
+set rb_l 3.0
+
+# Common-mode damping: Rcm (rppd) from the gate tank's centre tap to the bias line, and Cdec
+# (cap_cmim, w x l) from the bias line to vss
+set rcm_w 2.0
+set rcm_l 0.75
+set cd_w 36.0
+set cd_l 15.0
+
+# C1: series tap capacitor from each drain to rfp/rfn, alone
+set c1_side 19.3
 
 # Rt: rppd from each tap to vss
 set rt_w 1.0
 set rt_l 9.5
 
-# Rb: rppd from the bias line to each gate
-set rb_w 1.0
-set rb_l 40.0
-
-# Common-mode damping at the gates: Ccm from each gate to mcm, Rcm (rppd) from mcm to vss
-set ccm_side 21.6
-set rcm_w 10.0
-set rcm_l 2.2
-
 # Cascode gate bias: rppd divider vdd-vcas-vss, a feed resistor and a bypass per side
-set rdt_w 2.0
-set rdt_l 10.6
-set rdb_w 2.0
-set rdb_l 28.5
+set rdt_w 1.0
+set rdt_l 4.0
+set rdb_w 1.0
+set rdb_l 54.9
 set rc_w 1.0
 set rc_l 3.8
-set cb_side 40.0
+set cb_side 10.5
 
-# Replica: fingers of M1's own width and length, diode-connected
+# Replica: rep_nf fingers of M1's own width and length under as many of M3's, and the
+# follower MF with its load Rf
 set rep_nf 1
+set mf_w 2.0
+set mf_l 0.45
+set rf_w 0.5
+set rf_l 10.0

@@ -113,10 +113,14 @@ proc label_net {name layer x y} {
 # gate ring per device, no guard ring of its own (one ring surrounds the whole nmos group), no
 # gate vias, and drain and source vias on opposite halves of the fingers: Metal2 plates then
 # strap drains across the top half and sources across the bottom half without crossing.
+# A short finger takes a smaller share, so that its two plates keep the Metal2 spacing.
 set ::stub_cov 40
-proc list_mos_params {wf l nf} {
+proc list_mos_params {wf l nf {cov 0}} {
+    if {$cov == 0} {
+        set cov $::stub_cov
+    }
     return [list w $wf l $l nf $nf doports 0 conn_gates 1 gate_ring 1 guard 0 \
-        viasrc +$::stub_cov viadrn -$::stub_cov viagate 0]
+        viasrc +$cov viadrn -$cov viagate 0]
 }
 
 # Half the diffusion width of nf fingers; the pitch follows from the kit's rules in the
@@ -127,9 +131,12 @@ proc measure_diff_half {nf l} {
 
 # Distance from a finger's centre line to the inner edge of its Metal2 via stubs, which the
 # generator draws from the contact's end over stub_cov % of its height.
-proc measure_stub_inner {wf} {
+proc measure_stub_inner {wf {cov 0}} {
+    if {$cov == 0} {
+        set cov $::stub_cov
+    }
     set cvw [expr {$wf - 0.15}]
-    return [expr {($cvw - 0.2) / 2.0 - $cvw * $::stub_cov / 100.0 - 0.045}]
+    return [expr {($cvw - 0.2) / 2.0 - $cvw * $cov / 100.0 - 0.045}]
 }
 
 # Ends of a straight rppd drawn by the generator: contact centre from the body's centre.

@@ -156,12 +156,12 @@ proc draw_guard_ring {} {
 }
 
 # Metal3 and Metal4 over the lower source plates and the fill, each side apart: Metal3 stops
-# clear of ibias and the star, Metal4 clear of the return spine, so they add to the sources'
+# clear of the bias line and the star, Metal4 clear of the return spine, so they add to the sources'
 # side only and meet the return nowhere but at the star.
 proc draw_source_layers {} {
     global fp
     set xe [expr {$fp(xs) + $fp(d1)}]
-    set x3 [expr {-$fp(x_ib) + 0.7}]
+    set x3 [expr {-$fp(x_vb) + 0.7}]
     set x4 [expr {$fp(x_sp) + 0.5}]
     foreach s {-1 1} {
         paint_via_stack 2 3 [expr {$s * $x3}] $fp(bus_vss_bot) [expr {$s * $x4}] $fp(y_fill)

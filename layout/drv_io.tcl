@@ -1,27 +1,32 @@
-# drv_io: gate bias resistors, output tap divider, tap resistors and cascode gate bias
-# (cells/drv_io.spice). Rb1/Rb2 lie under the guard ring's bottom side, bias ends on the axis
-# next to the replica, gate ends at the outer sides of M1/M2. Above the output buses, the first
-# cap row holds C1 (drain to tap) inside and C2 (tap to vss) outside, with Rt beside C2; the
-# second row holds Cb (cascode gate to vss). The bias divider and the cascode feeds run under
-# Cb's vss bottom plates. Below Rb, Ccm1/Ccm2 sit under M1/M2 with Rcm on the axis between
-# them. Every pair is mirrored about the axis.
+# drv_io: the input's series caps and DC paths, gate bias, common-mode damping, output lift and
+# cascode gate bias (cells/drv_io.spice). Below the guard ring lie Rb1 and Rb2 under the gate feeds;
+# then Cs1/Cs2 under M1/M2, top plates on the gates, with the Rcm row and Cdec between them; then
+# Rs1|Rs2, whose outer ends reach the Cs bottom plates, the source pins. Above the output buses,
+# the first cap row holds C1 (drain to tap) with Rt beside it; the second row holds Cb (cascode
+# gate to vss), with the bias divider and the cascode feeds under it. Every pair is mirrored about
+# the axis.
 
 proc draw_io_devices {} {
     global fp
-    foreach {cell w l} [list dev_rb $::rb_w $::rb_l dev_rt $::rt_w $::rt_l dev_rdt $::rdt_w $::rdt_l \
-            dev_rdb $::rdb_w $::rdb_l dev_rc $::rc_w $::rc_l dev_rcm $::rcm_w $::rcm_l] {
+    foreach {cell w l} [list dev_rb $::rb_w $::rb_l dev_rs $::rs_w $::rs_l dev_rt $::rt_w $::rt_l \
+            dev_rdt $::rdt_w $::rdt_l dev_rdb $::rdb_w $::rdb_l dev_rc $::rc_w $::rc_l \
+            dev_rcm $::rcm_w $::rcm_l] {
         set bb [draw_device_cell $cell rppd [list w $w l $l bar 0 guard 0 doports 0]]
         set fp(half_$cell) [lindex $bb 3]
         set fp(halfw_$cell) [lindex $bb 2]
     }
-    foreach {cell side key} [list dev_c1 $::c1_side p1 dev_c2 $::c2_side p2 dev_cb $::cb_side pb \
-            dev_cm $::ccm_side pcm] {
+    foreach {cell side key} [list dev_c1 $::c1_side p1 dev_cb $::cb_side pb dev_cs $::cs_side pcs] {
         set bb [draw_device_cell $cell cap_cmim [list w $side l $side doports 0]]
         set fp($key) [expr {[lindex $bb 2] - [lindex $bb 0]}]
     }
+    set bb [draw_device_cell dev_cd cap_cmim [list w $::cd_w l $::cd_l doports 0]]
+    set fp(pcd_w) [expr {[lindex $bb 2] - [lindex $bb 0]}]
+    set fp(pcd_l) [expr {[lindex $bb 3] - [lindex $bb 1]}]
 }
 
-# Rb, horizontal under the guard ring: the bias ends meet on the axis.
+# Rb, horizontal under the guard ring, gate ends outward; the bias line joins their inner ends
+# across the axis. It carries no signal, so its length costs nothing, where a long gate run would
+# load the gate.
 proc draw_rb {} {
     global fp
     place_cell dev_rb [expr {-$fp(x_rb)}] $fp(y_rb) 90
@@ -30,31 +35,45 @@ proc draw_rb {} {
     paint_wire m2 0.4 [expr {-$e}] $fp(y_rb) $e $fp(y_rb)
 }
 
-# Ccm1 (left, g1) and Ccm2 (right, g2) under M1 and M2; their bottom plates are mcm, joined
-# by a Metal5 bar on which Rcm's lower end lands. Rcm stands on the axis, current along y, its
-# upper end (vss) stacked to Metal4 for the run up to the star. The top plates' wiring to the
-# gates is the slice's (wire_gate_straps).
-proc draw_cm_network {} {
+# Cs under M1 and M2: the top plates are the gates, which the slice's straps feed; the bottom
+# plates are the source pins. Rs below them: the vss ends meet on the axis over the trunk, the
+# outer ends rise onto the bottom plates' outer corners.
+proc draw_input {} {
     global fp
     foreach s {-1 1} {
-        place_cell dev_cm [expr {$s * $fp(xs)}] $fp(y_cmc)
+        place_cell dev_cs [expr {$s * $fp(xs)}] $fp(y_csc)
+        place_cell dev_rs [expr {$s * $fp(x_rs)}] $fp(y_rs) 90
+        set xo [expr {$fp(x_rs) + [measure_res_end $::rs_l]}]
+        paint_via_at 2 5 [expr {$s * $xo}] $fp(y_rs) 0.8
+        set xp [expr {$fp(xs) + $fp(pcs) / 2.0}]
+        paint_rect m5 [expr {$s * ($xp - 1.0)}] [expr {$fp(y_rs) - 0.4}] [expr {$s * ($xo + 0.4)}] \
+            [expr {$fp(y_cst) - $fp(pcs) + 0.5}]
     }
-    place_cell dev_rcm 0 $fp(y_xr)
+    # One Metal2 plate over both vss ends and the via down from the trunk, with no notch
+    set e [expr {$fp(x_rs) - [measure_res_end $::rs_l] + 0.225}]
+    paint_rect m2 [expr {-$e}] [expr {$fp(y_rs) - 0.43}] $e [expr {$fp(y_rs) + 0.43}]
+    paint_via_at 2 4 0 $fp(y_rs) 0.8
+}
+
+# Rcm horizontal, its right end on the bias line and its left end the centre tap inc; Cdec below,
+# its top plate reached from the bias line's end, its bottom plate tied to the trunk underneath.
+proc draw_cm_network {} {
+    global fp
     set e [measure_res_end $::rcm_l]
-    set xw [expr {$fp(halfw_dev_rcm) - 0.07}]
-    set ytop [expr {$fp(y_xr) + $e - 0.225}]
-    set ybot [expr {$fp(y_xr) - $e + 0.225}]
-    paint_via_stack 2 4 [expr {-$xw}] $ytop $xw [expr {$ytop + 1.2}]
-    paint_via_stack 2 5 [expr {-$xw}] [expr {$ybot - 1.2}] $xw $ybot
-    set xb [expr {$fp(xs) - $fp(pcm) / 2.0 + 0.5}]
-    paint_rect m5 [expr {-$xb}] [expr {$ybot - 3.0}] $xb $ybot
+    place_cell dev_rcm [expr {$fp(x_vb) - $e}] $fp(y_cm) 90
+    paint_via_at 2 3 $fp(x_vb) $fp(y_cm) 0.6
+    place_cell dev_cd 0 [expr {$fp(y_cdt) - $fp(pcd_l) / 2.0}]
+    paint_via_at 3 6 $fp(x_vb) $fp(y_rf) 1.64
+    paint_rect m6 [expr {$fp(x_vb) - 0.82}] [expr {$fp(y_cdt) - 1.6}] [expr {$fp(x_vb) + 0.82}] $fp(y_rf)
+    set yb [expr {$fp(y_cdt) - $fp(pcd_l)}]
+    paint_rect m5 -1.5 [expr {$yb - 1.4}] 1.5 [expr {$yb + 0.5}]
+    paint_via_stack 4 5 -1.5 [expr {$yb - 1.4}] 1.5 [expr {$yb - 0.1}]
 }
 
 proc draw_caps {} {
     global fp
     foreach s {-1 1} {
         place_cell dev_c1 [expr {$s * ($fp(x_c1) + $fp(p1) / 2.0)}] [expr {$fp(y_r1) + $fp(p1) / 2.0}]
-        place_cell dev_c2 [expr {$s * $fp(x_c2)}] [expr {$fp(y_r1) + $fp(p2) / 2.0}]
         place_cell dev_cb [expr {$s * (0.6 + $fp(pb) / 2.0)}] [expr {$fp(y_r2) + $fp(pb) / 2.0}]
         draw_vss_sheet $s
         draw_tap_node $s
@@ -64,44 +83,35 @@ proc draw_caps {} {
     paint_rect m5 -0.7 $fp(y_r2) 0.7 [expr {$fp(y_r2) + $fp(pb)}]
 }
 
-# C2's and Cb's bottom plates are all vss: a Metal5 strip over C1, 0.6 um clear of C1's plate
-# (the tap), joins them into one sheet that the spine on the axis ties to the guard ring.
+# Cb's bottom plates are vss: a Metal5 strip over C1, 0.6 um clear of C1's plate (the tap), joins
+# them and Rt's vss ends into one sheet that the spine on the axis ties to the star.
 proc draw_vss_sheet {s} {
     global fp
-    set c2x0 [expr {$fp(x_c2) - $fp(p2) / 2.0 + 0.5}]
-    set c2x1 [expr {$fp(x_c2) + $fp(p2) / 2.0 - 0.5}]
     set ys [expr {$fp(y_r1) + $fp(p1) + 0.6}]
-    paint_rect m5 0 $ys [expr {$s * $c2x1}] $fp(y_r2)
-    paint_rect m5 [expr {$s * $c2x0}] [expr {$fp(y_r1) + min($fp(p2), $fp(p1)) - 0.1}] [expr {$s * $c2x1}] $ys
+    paint_rect m5 0 $ys [expr {$s * ($fp(x_rt) + 0.5)}] $fp(y_r2)
 }
 
-# rfp/rfn below the gap between C1 and C2: C1's bottom plate comes down, C2's top plate comes
-# down and across; TopVia1 joins them.
+# rfp/rfn: C1's bottom plate comes down below the row at its outer corner.
 proc draw_tap_node {s} {
     global fp
-    set x $fp(x_rf)
-    set y $fp(y_rf)
     set c1out [expr {$fp(x_c1) + $fp(p1)}]
-    paint_rect m5 [expr {$s * ($c1out - 1.6)}] $y [expr {$s * $c1out}] [expr {$fp(y_r1) + 0.1}]
-    paint_via_at 5 6 [expr {$s * $x}] $y 1.64
-    set c2in [expr {$fp(x_c2) - $fp(p2) / 2.0 + 0.8}]
-    paint_rect m6 [expr {$s * ($x - 0.82)}] [expr {$y - 0.82}] [expr {$s * ($c2in + 1.64)}] [expr {$y + 0.82}]
-    paint_rect m6 [expr {$s * $c2in}] $y [expr {$s * ($c2in + 1.64)}] [expr {$fp(y_r1) + 1.6}]
+    paint_rect m5 [expr {$s * ($c1out - 1.6)}] $fp(y_rf_tap) [expr {$s * $c1out}] [expr {$fp(y_r1) + 0.1}]
 }
 
-# Rt beside C2's outer edge: its upper end on C2's top plate (the tap), its lower end on C2's
-# bottom plate (vss).
+# Rt beside C1's outer edge: its lower end on C1's bottom plate (the tap), its upper end up into
+# the vss sheet.
 proc draw_rt {s} {
     global fp
     set x $fp(x_rt)
     set yc $fp(y_rt)
     set e [measure_res_end $::rt_l]
     place_cell dev_rt [expr {$s * $x}] $yc
-    set c2out [expr {$fp(x_c2) + $fp(p2) / 2.0}]
+    set c1out [expr {$fp(x_c1) + $fp(p1)}]
     paint_via_at 2 5 [expr {$s * $x}] [expr {$yc - $e}] 0.8
-    paint_rect m5 [expr {$s * ($c2out - 0.1)}] [expr {$yc - $e - 0.4}] [expr {$s * ($x + 0.4)}] [expr {$yc - $e + 0.4}]
-    paint_via_at 2 6 [expr {$s * $x}] [expr {$yc + $e}] 1.64
-    paint_rect m6 [expr {$s * ($c2out - 0.8 - 1.64)}] [expr {$yc + $e - 0.82}] [expr {$s * ($x + 0.82)}] [expr {$yc + $e + 0.82}]
+    paint_rect m5 [expr {$s * ($c1out - 0.1)}] [expr {$yc - $e - 0.4}] [expr {$s * ($x + 0.4)}] [expr {$yc - $e + 0.4}]
+    paint_via_at 2 5 [expr {$s * $x}] [expr {$yc + $e}] 0.8
+    paint_rect m5 [expr {$s * ($x - 0.4)}] [expr {$yc + $e - 0.4}] [expr {$s * ($x + 0.4)}] \
+        [expr {$fp(y_r1) + $fp(p1) + 1.0}]
 }
 
 # Cb's top plate reaches out beyond Cb's edge to a stack onto Metal3, where c1/c2 arrive.
@@ -114,7 +124,7 @@ proc draw_cb_landing {s} {
     paint_rect m6 [expr {$s * ($cbout - 1.64)}] [expr {$y - 0.82}] [expr {$s * ($x + 0.82)}] [expr {$y + 0.82}]
 }
 
-# The bias rows under Cb's vss plates: Rc1|Rc2, then Rdt, then Rdb, all straight and horizontal,
+# The bias rows under Cb: Rc1|Rc2, then Rdt, then Rdb, all straight and horizontal,
 # so that no bend adds to a length that the schematic gives.
 proc draw_bias_rows {} {
     global fp
@@ -130,7 +140,7 @@ proc draw_bias_rows {} {
 # Rc2's inner end, so that c2's run along the first row stays clear of it.
 proc wire_vcas {} {
     global fp
-    set rc_in [expr {$fp(x_rc) - [measure_res_end $::rc_l]}]
+    set rc_in $fp(x_rc_in)
     set rdt_end [measure_res_end $::rdt_l]
     set rdb_end [measure_res_end $::rdb_l]
     paint_wire m2 0.4 [expr {-$rc_in}] $fp(y_rr1) $rc_in $fp(y_rr1)
@@ -158,6 +168,7 @@ proc wire_divider_ends {} {
 proc build_drv_io {} {
     start_cell drv_io
     draw_rb
+    draw_input
     draw_cm_network
     draw_caps
     draw_bias_rows

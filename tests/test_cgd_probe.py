@@ -37,7 +37,7 @@ def test_linear_network_gives_its_gate_drain_capacitor(tmp_path):
 
 def test_device_figure_and_drawn_c_n(tmp_path):
     figures = run_probe(tmp_path)
-    assert figures["vgs_q"] == pytest.approx(0.875, abs=0.01)
-    assert figures["cgd_ff"] == pytest.approx(97.0, rel=0.02)
+    assert figures["vgs_q"] == pytest.approx(0.861, abs=0.01)
+    assert figures["cgd_ff"] == pytest.approx(90.0, rel=0.02)
     side = float(re.search(r"(?m)^set cn_side (\S+)", (kit.ROOT / "cells/sizes.tcl").read_text())[1])
     assert side * side * CMIM_FF_PER_UM2 == pytest.approx(figures["cgd_ff"], rel=0.02)

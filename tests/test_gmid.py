@@ -67,9 +67,9 @@ def test_capacitances_against_an_independent_probe(tables, tmp_path):
     _, rows = read_table(tables / "sg13_hv_nmos_L0.45_tt.csv")
     row = rows[(0.9, 1.0, 0.0)]
     got = probe(tmp_path, w="10u", l="0.45u", vgs=0.9, vds=1.0, vsb=0)
-    assert row["cgg_w"] * WIDTH_M == pytest.approx(got["cgg_f"], rel=0.05)
-    assert row["cgd_w"] * WIDTH_M == pytest.approx(got["cgd_f"], rel=0.05)
-    assert row["id_w"] * WIDTH_M == pytest.approx(got["id_a"], rel=1e-3)
+    assert row["cgg_w"] * WIDTH_M == pytest.approx(got["cgg_f"], rel=0.05, abs=0)
+    assert row["cgd_w"] * WIDTH_M == pytest.approx(got["cgd_f"], rel=0.05, abs=0)
+    assert row["id_w"] * WIDTH_M == pytest.approx(got["id_a"], rel=1e-3, abs=0)
     # PSP's own intrinsic cgd there is negative (DR-1): the table's is the whole one
     assert row["cgd_w"] > 0
 

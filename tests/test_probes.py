@@ -43,11 +43,14 @@ def test_drain_probe(tmp_path):
 
 
 def test_gate_probe(tmp_path):
+    """Each gate: 600 fF || 500 ohm, and 600 fF to its source pin, which holds the source's 50 ohm
+    beside the stand-in's 10 kohm."""
     l_out = tanks()["l_out"]
     got = run_probe("probe_gate.sp", tmp_path)
-    assert got["gate_c_ff"] == pytest.approx(600.0, rel=1e-3)
-    assert got["gate_r_ohm"] == pytest.approx(500.0, rel=1e-3)
-    assert got["l_in_nh"] == pytest.approx(1e9 / (W0 ** 2 * 600e-15), rel=1e-3)
+    y_side = 1j * W0 * 600e-15 + 1 / 500.0 + 1 / (1 / (1j * W0 * 600e-15) + parallel(50.0, 10e3))
+    assert got["gate_c_ff"] == pytest.approx(1e15 * y_side.imag / W0, rel=1e-3)
+    assert got["gate_r_ohm"] == pytest.approx(1 / y_side.real, rel=1e-3)
+    assert got["l_in_nh"] == pytest.approx(1e9 / (W0 * y_side.imag), rel=1e-3)
     # Each drain: 10 mS into 1 kohm || 500 fF || the tank (l_out with its series loss).
     tank = 1j * W0 * l_out + W0 * l_out / 10
     z_drain = parallel(1000.0, 1 / (1j * W0 * 500e-15), tank)
@@ -59,10 +62,10 @@ def test_swing_probe_output_power(tmp_path):
     l_in = tanks()["l_in"]
     got = run_probe("probe_swing.sp", tmp_path, extra=[".param vs=0.1"])
     z_tank = 1j * W0 * l_in + W0 * l_in / 10
-    z_gate = parallel(1 / (1j * W0 * 600e-15), 500.0)
-    z_branch = 1 / (1j * W0 * 10e-9) + z_gate
-    z_shunt = parallel(z_tank, z_branch)
-    v_gate = 0.1 * z_shunt / (50 + z_shunt) * z_gate / z_branch
+    z_gate = parallel(1 / (1j * W0 * 600e-15), 500.0, z_tank)
+    z_branch = 1 / (1j * W0 * 600e-15) + z_gate
+    z_pin = parallel(10e3, z_branch)
+    v_gate = 0.1 * z_pin / (50 + z_pin) * z_gate / z_branch
     v_tap = 10e-3 * abs(v_gate) * parallel(1000.0, 50.0)
     p_out = (2 * v_tap) ** 2 / 2 / 100
     assert got["pout_dbm"] == pytest.approx(10 * math.log10(p_out / 1e-3), abs=0.05)

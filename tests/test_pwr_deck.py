@@ -11,6 +11,7 @@ import kit
 
 sys.path.insert(0, str(kit.ROOT / "benches/post"))
 import pwr  # noqa: E402
+import settle  # noqa: E402
 
 F0 = 1.75e9
 W0 = 2 * math.pi * F0
@@ -20,7 +21,10 @@ SETTLE = int(re.search(r"^\.param settle=(\d+)", DECK, re.M).group(1))
 LIST = [float(value) for value in re.findall(r"\bp\d+=(-?[\d.]+)", DECK)]
 EXTRACTED = kit.ROOT / "build/extracted/driver_slice.spice"
 # A drive past the OP1dB drive at every corner, where the drive moves the bias most
-SETTLE_LEVEL = -3.5
+SETTLE_LEVEL = -2.0
+# The networks that the drive moves, by their cycle means: the cascode gates, the gates and the
+# centre tap behind the gate tank, the cascode's source and the drains' current
+NETWORKS = ("v(xdut.c1)", "v(inp)", "v(inc)", "v(xdut.x1)", "i(lop)")
 
 
 def run_deck(folder, corner, cells=kit.ROOT / "cells/driver_slice.spice", params="", after_write=()):
@@ -44,7 +48,7 @@ def level_figures(folder, level, settle, levels=16):
 def schematic_tt(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pwr_tt")
     log = run_deck(folder, "tt", after_write=["set fourgridsize=1024", "let vo = v(rfp) - v(rfn)",
-                                              "let vi = v(inp) - v(inn)", "fourier 1.75e9 vo vi"])
+                                              "let vi = v(rfinp) - v(rfinn)", "fourier 1.75e9 vo vi"])
     return folder, log
 
 
@@ -103,29 +107,40 @@ def standin_run(tmp_path_factory):
 
 
 def test_standin_by_hand(standin_run):
-    """tests/cases/slice_standin.spice at the -4.5 dBm level: 600 fF || 500 ohm a gate, 10 mS
-    into each tap's 1 kohm || 50 ohm and into each drain's 1 kohm || 500 fF || tank."""
+    """tests/cases/slice_standin.spice at the -4.5 dBm level: each source pin 10 kohm to vss and
+    600 fF to its gate, a gate 600 fF || 500 ohm with the gate tank to the centre tap, 10 mS into
+    each tap's 1 kohm || 50 ohm and into each drain's 1 kohm || 500 fF || tank."""
     tanks = dict(re.findall(r"\.param (\w+)=(\S+)n", (kit.ROOT / "benches/tanks.spice").read_text()))
     l_in, l_out = float(tanks["l_in"]) * 1e-9, float(tanks["l_out"]) * 1e-9
     level = LIST.index(-4.5)
     got = level_figures(standin_run, level, SETTLE)
 
-    # Input: the source's 100 ohm into the balun, each side the tank beside the DC block and gate
+    # Input, per side: half the source behind 50 ohm on the pin; the pin's 10 kohm beside Cs and
+    # the gate, whose tank returns to the centre tap, an AC ground in differential drive
     amplitude = math.sqrt(8 * RLOAD * 10 ** (-4.5 / 10) * 1e-3)
-    z_gate = parallel(1 / (1j * W0 * 600e-15), 500.0)
-    z_branch = 1 / (1j * W0 * 10e-9) + z_gate
-    z_side = parallel(1j * W0 * l_in + W0 * l_in / 10, z_branch)
-    v_gate = amplitude * 2 * z_side / (RLOAD + 2 * z_side) / 2 * z_gate / z_branch
+    z_tank_in = 1j * W0 * l_in + W0 * l_in / 10
+    z_gate = parallel(1 / (1j * W0 * 600e-15), 500.0, z_tank_in)
+    z_branch = 1 / (1j * W0 * 600e-15) + z_gate
+    z_pin = parallel(10e3, z_branch)
+    v_pin = amplitude / 2 * z_pin / (RLOAD / 2 + z_pin)
+    v_gate = v_pin * z_gate / z_branch
     # Output: V_out = v(rfp) - v(rfn) across the 100 ohm load
     v_out = 2 * 10e-3 * abs(v_gate) * parallel(1000.0, RLOAD / 2)
     p_out = v_out ** 2 / (2 * RLOAD)
     assert got["pin_dbm"] == pytest.approx(-4.5, abs=0.02)
     assert got["pout_dbm"] == pytest.approx(10 * math.log10(p_out / 1e-3), abs=0.05)
 
-    # Cin per side is the gate's 600 fF: half of it would be V_in taken differentially, and
-    # 182 fF the gate's conductance taken in quadrature
-    assert got["cin_inp"] == pytest.approx(600e-15, rel=0.005)
-    assert got["cin_inn"] == pytest.approx(600e-15, rel=0.005)
+    # Cin per side: the current into the pin and from the tank over the gate's voltage. It is the
+    # gate's 600 fF, less 4.6 fF of the pin's 10 kohm, whose current the bench cannot tell from
+    # Cs's. Half of it (V_in taken differentially), its negative, or the pin's current alone
+    # (-618 fF) all lie far outside the 0.5%.
+    current = v_pin / z_pin - v_gate / z_tank_in
+    cin = (current / v_gate).imag / W0
+    assert cin == pytest.approx(600e-15, rel=0.01, abs=0)
+    for side in ("cin_inp", "cin_inn"):
+        assert got[side] == pytest.approx(cin, rel=0.005, abs=0)
+        for wrong in (cin / 2, -cin, (v_pin / z_pin / v_gate).imag / W0):
+            assert abs(got[side] - wrong) > 0.1 * cin
 
     # DC: 4 mA a drain, 1.65 mA in the stand-in's divider, 100 uA into the replica's place
     p_dc = 3.3 * (8e-3 + 3.3 / 2000 + 100e-6)
@@ -153,12 +168,22 @@ def agree(early, late):
     assert abs(early["phase_deg"] - late["phase_deg"]) < 0.5
 
 
+def time_constants(folder):
+    """{network: time constant in cycles} of a one-level run, the output's envelope among them."""
+    data = pwr.read_raw(folder / "pwr.raw")
+    return settle.record_time_constants(data, F0, [(name, data[name]) for name in NETWORKS],
+                                        [("output", data["v(rfp)"] - data["v(rfn)"])])
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_schematic_settling(tmp_path, corner):
-    """Design review DR-10 on the schematic: one level past compression, entered from no drive at
-    all, after the settle count and after four times it."""
+    """Design review DR-10 and review of the input network I-2 on the schematic: one level past
+    compression, entered from no drive at all, after the settle count and after four times it;
+    and the settle count at least five time constants of every network that the drive moves."""
     run_deck(tmp_path, corner, params=f"settle={4 * SETTLE} levels=1 p1={SETTLE_LEVEL}")
     agree(level_figures(tmp_path, 0, SETTLE, levels=1), level_figures(tmp_path, 0, 4 * SETTLE, levels=1))
+    found = time_constants(tmp_path)
+    assert SETTLE >= 5 * max(found.values()), found
 
 
 @pytest.fixture(scope="module")
@@ -193,7 +218,10 @@ def test_extracted_deck_runs_in_4_gb(extracted, capsys):
 
 
 def test_extracted_settling(extracted):
-    """Design review DR-10: one level's figures after the settle count and after four times it."""
+    """Design review DR-10 and I-2 on the extracted slice: one level's figures after the settle
+    count and after four times it, and the count at least five time constants of each network."""
     folder, code, log = extracted["settle"]
     assert code == 0 and "rror" not in log, log[-3000:]
     agree(level_figures(folder, 0, SETTLE, levels=1), level_figures(folder, 0, 4 * SETTLE, levels=1))
+    found = time_constants(folder)
+    assert SETTLE >= 5 * max(found.values()), found

@@ -176,6 +176,10 @@ def raw_bytes(names, rows, flags="real"):
     return ("\n".join(head) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
 
 
+# Every vector of a run but M1's drain
+WITHOUT_X1 = [name for name in (*pwr.VECTORS, *pwr.stack_vectors(pwr.STACK)) if name != "v(xdut.x1)"]
+
+
 def run_main(capsys, folder):
     code = pwr.main(["--dir", str(folder), "--f0", "1.75e9", "--rload", "100"])
     out, err = capsys.readouterr()
@@ -187,7 +191,8 @@ def run_main(capsys, folder):
     (b"", "pwr.raw: empty"),
     (b"Title: x\nthis is no raw file\n", "garbled (no binary data section)"),
     (raw_bytes(["time", "v(src)"], [[0, 0], [1, 1]])[:-5], "bytes of data"),
-    (raw_bytes(["time", "v(src)"], [[0, 0], [1, 1]]), "vector v(inp) missing"),
+    (raw_bytes(["time", "v(src)"], [[0, 0], [1, 1]]), "vector v(rfinp) missing"),
+    (raw_bytes(WITHOUT_X1, [[0.0] * len(WITHOUT_X1), [1.0] * len(WITHOUT_X1)]), "vector v(xdut.x1) missing"),
     (raw_bytes(list(pwr.VECTORS), [[0.0] * len(pwr.VECTORS), [1.0] + [float("nan")] * (len(pwr.VECTORS) - 1)]),
      "holds NaN"),
     (raw_bytes(["time", "v(src)"], [[0, 0], [1, 1]], flags="complex"), "not one real plot"),
@@ -273,31 +278,48 @@ def test_ampm_worst_level_in_both_orders(phase, worst):
 
 
 @pytest.mark.parametrize("spur, worst", [
-    ([-50.0] + [-90.0] * 11, -50.0),
-    ([-90.0] * 11 + [-45.0], -45.0),
+    ([-50.0] + [-90.0] * 10 + [-30.0], -50.0),
+    ([-90.0] * 10 + [-45.0, -30.0], -45.0),
 ])
 def test_spur_worst_level_in_both_orders(spur, worst):
+    """The worst level first, then the worst level last within the 3 dB (-3 dBm); the larger line
+    at 3 dBm is out."""
     figures = pwr.sweep_figures(sweep(STRESS_GAIN, pin=STRESS_PIN, spur_dbc=spur))
     assert figures["spur_dbc"] == pytest.approx(worst)
 
 
-def level_record(outp_peak, outn_peak, half_f0_on=None, cin=1.4e-12, cycles=5, points=128):
-    """Every vector of one level of 1 settle and 4 measured cycles: gates at 0.3 V, each drain and
-    tap swinging in antiphase, and the input current of CIN per side."""
+def test_spur_is_interpolated_at_3_db_past():
+    """With no level at -3 dBm the line there lies on the straight line from -4 to -2 dBm, as the
+    stress does."""
+    pin = STRESS_PIN[:10] + [-2.0, 3.0]
+    spur = [-90.0] * 9 + [-70.0, -50.0, -20.0]
+    figures = pwr.sweep_figures(sweep(STRESS_GAIN, pin=pin, spur_dbc=spur, stress_v=[2.0] * 9 + [3.0, 3.2, 9.0]))
+    assert figures["spur_dbc"] == pytest.approx(-60.0)
+    assert figures["vds_peak_v"] == pytest.approx(3.1)
+
+
+def level_record(outp_peak, outn_peak, lines=None, cin=1.4e-12, cycles=5, points=128):
+    """Every vector of one level of 1 settle and 4 measured cycles: source pins at 0.4 V, 0.3 rad
+    behind the gates at 0.3 V, each drain and tap swinging in antiphase, 1.0 V across the load, the
+    input current of CIN per side split 30% through the pin and 70% from the tank, and LINES, the
+    amplitude of a line at f0/2 on each named vector."""
     t = np.linspace(0, cycles / F0, cycles * points + 1)
     w = 2 * math.pi * F0
 
     def wave(amplitude, phase=0.0):
         return amplitude * np.cos(w * t + phase)
-    data = {"time": t, "v(src)": wave(0.9), "v(inp)": 0.8 + wave(0.3), "v(inn)": 0.8 + wave(0.3, math.pi),
-            "i(vinp)": wave(0.3 * w * cin, math.pi / 2), "i(vinn)": wave(0.3 * w * cin, -math.pi / 2),
+    gate_current = 0.3 * w * cin
+    data = {"time": t, "v(src)": wave(0.9), "v(rfinp)": wave(0.4, -0.3), "v(rfinn)": wave(0.4, math.pi - 0.3),
+            "v(inp)": 0.8 + wave(0.3), "v(inn)": 0.8 + wave(0.3, math.pi),
+            "i(vsrcp)": wave(0.3 * gate_current, math.pi / 2), "i(vtankp)": wave(0.7 * gate_current, math.pi / 2),
+            "i(vsrcn)": wave(0.3 * gate_current, -math.pi / 2), "i(vtankn)": wave(0.7 * gate_current, -math.pi / 2),
             "v(outp)": 3.3 + wave(outp_peak, math.pi), "v(outn)": 3.3 + wave(outn_peak),
             "v(rfp)": wave(0.5, math.pi), "v(rfn)": wave(0.5), "v(vdd)": 3.3 + 0 * t,
             "i(vdd)": -0.01 + 0 * t, "i(lop)": -0.004 + 0 * t, "i(lon)": -0.004 + 0 * t,
-            "v(xdut.x1)": 1.2 + 0 * t, "v(xdut.x2)": 1.2 + 0 * t, "v(xdut.c1)": 2.4 + 0 * t,
+            "v(xdut.x1)": 1.2 + wave(0.8, math.pi), "v(xdut.x2)": 1.2 + wave(0.8), "v(xdut.c1)": 2.4 + 0 * t,
             "v(xdut.c2)": 2.4 + 0 * t}
-    if half_f0_on:
-        data[half_f0_on] = data[half_f0_on] + 0.01 * np.cos(w / 2 * t)
+    for name, amplitude in (lines or {}).items():
+        data[name] = data.get(name, 0.0) + amplitude * np.cos(w / 2 * t)
     return data
 
 
@@ -307,24 +329,42 @@ def test_top_drain_peak_in_both_orders(outp_peak, outn_peak):
     assert got["vdb_v"] == pytest.approx(6.3, abs=1e-3)
 
 
-@pytest.mark.parametrize("signal", ["v(outp)", "v(outn)", "v(rfp)"])
-def test_spur_on_any_watched_signal(signal):
-    """A line at f0/2 on one drain only, or on one tap, shows: 0.01 V against 2.0 V or 1.0 V."""
-    got = pwr.measure_level(level_record(2.0, 2.0, half_f0_on=signal), 0, (1, 1, 4), F0, 100.0)
-    expected = {"v(outp)": 0.01 / 2.0, "v(outn)": 0.01 / 2.0, "v(rfp)": 0.01 / 1.0}[signal]
-    assert got["spur_dbc"] == pytest.approx(20 * math.log10(expected), abs=0.5)
-    assert got["spur_at"] == {"v(outp)": "outp", "v(outn)": "outn", "v(rfp)": "out"}[signal] + " 0.5 f0"
+@pytest.mark.parametrize("lines, node", [
+    ({"v(rfp)": 0.005, "v(rfn)": -0.005}, "out"),
+    # A line on one tap shows on the output too, so half of it rides on the other tap
+    ({"v(rfp)": 0.01, "v(rfn)": 0.005}, "rfp"),
+    ({"v(rfp)": 0.005, "v(rfn)": 0.01}, "rfn"),
+    ({"v(xdut.x1)": 0.01}, "xdut.x1"),
+    ({"v(xdut.x2)": 0.01}, "xdut.x2"),
+    ({"v(outp)": 0.01}, "outp"),
+    ({"v(outn)": 0.01}, "outn"),
+])
+def test_spur_on_each_node_against_the_output(lines, node):
+    """0.01 V at f0/2 reads -40 dBc against the 1.0 V output on every node, whatever the node's
+    own swing (2.0 V on the top drains, 0.8 V on x1 and x2, 0.5 V on the taps)."""
+    got = pwr.measure_level(level_record(2.0, 2.0, lines=lines), 0, (1, 1, 4), F0, 100.0)
+    assert got["spur_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert got["spur_at"] == f"{node} 0.5 f0"
+
+
+def test_spur_needs_a_reference():
+    t = np.linspace(0, 4 / F0, 4 * 64 + 1)
+    with pytest.raises(pwr.Fault, match="no fundamental"):
+        pwr.spur_dbc(t, np.cos(math.pi * F0 * t), F0, 0, 4 / F0, 0.0)
 
 
 def test_level_by_hand():
-    """The synthetic level: 0.9 V from the source, 1.0 V across the load, Cin 1.4 pF a side, 33 mW
-    from vdd and 8 mA in the drains."""
+    """The synthetic level: 0.9 V from the source, 1.0 V across the load in antiphase with the
+    gates and so 162.8 degrees behind the source pins, Cin 1.4 pF a side, 33 mW from vdd and 8 mA
+    in the drains."""
     got = pwr.measure_level(level_record(2.0, 2.0), 0, (1, 1, 4), F0, 100.0)
     # Straight segments through 128 points a cycle read a sine 0.002 dB low
     assert got["pin_dbm"] == pytest.approx(10 * math.log10(0.9 ** 2 / 800 / 1e-3), abs=0.005)
     assert got["pout_dbm"] == pytest.approx(10 * math.log10(1.0 / 200 / 1e-3), abs=0.005)
-    assert got["cin_inp"] == pytest.approx(1.4e-12, rel=1e-3)
-    assert got["cin_inn"] == pytest.approx(1.4e-12, rel=1e-3)
+    assert got["phase_deg"] == pytest.approx(math.degrees(0.3) - 180.0, abs=0.01)
+    # pytest's default absolute tolerance of 1e-12 would pass any Cin below 2.4 pF
+    assert got["cin_inp"] == pytest.approx(1.4e-12, rel=1e-3, abs=0)
+    assert got["cin_inn"] == pytest.approx(1.4e-12, rel=1e-3, abs=0)
     assert got["eff_pct"] == pytest.approx(100 * 5e-3 / 33e-3, rel=1e-3)
     assert got["itail_ma"] == pytest.approx(8.0)
     assert got["idd_ma"] == pytest.approx(10.0)
@@ -380,6 +420,19 @@ def test_stress_in_a_three_device_stack(tmp_path, peaks, device, kind, value):
     peak, found, found_kind = pwr.peak_stress(data, np.ones(len(t), bool), stack)
     assert (found, found_kind) == (device, kind)
     assert peak == pytest.approx(value, abs=1e-3)
+
+
+def test_spur_on_the_drains_of_a_stack_file(tmp_path):
+    """The stack file's drains replace the default ones: a line on y1 shows, a larger one on x2
+    (M2's drain in the default stack, none here) does not."""
+    (tmp_path / "stack.txt").write_text(THREE)
+    stack = pwr.read_stack(tmp_path / "stack.txt")
+    data = level_record(2.0, 2.0, lines={"v(xdut.y1)": 0.01, "v(xdut.x2)": 0.1})
+    data["v(xdut.y1)"] = data["v(xdut.y1)"] + 2.2
+    data["v(xdut.e1)"] = 3.2 + 0 * data["time"]
+    got = pwr.measure_level(data, 0, (1, 1, 4), F0, 100.0, stack)
+    assert got["spur_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert got["spur_at"] == "xdut.y1 0.5 f0"
 
 
 def test_peak_of_each_device():

@@ -26,10 +26,10 @@ SIZES = read_sizes()
 INSTANCES = read_instances()
 
 MOS = [("XM1", "m1"), ("XM2", "m1"), ("XM3", "m3"), ("XM4", "m3")]
-SQUARES = [("XCN1", "cn"), ("XCN2", "cn"), ("XC11", "c1"), ("XC12", "c1"), ("XC21", "c2"), ("XC22", "c2"),
-           ("XCB1", "cb"), ("XCB2", "cb"), ("XCM1", "ccm"), ("XCM2", "ccm")]
-RESISTORS = [("XRB1", "rb"), ("XRB2", "rb"), ("XRT1", "rt"), ("XRT2", "rt"), ("XRDT", "rdt"), ("XRDB", "rdb"),
-             ("XRC1", "rc"), ("XRC2", "rc"), ("XRCM", "rcm")]
+SQUARES = [("XCN1", "cn"), ("XCN2", "cn"), ("XCS1", "cs"), ("XCS2", "cs"), ("XC11", "c1"), ("XC12", "c1"),
+           ("XCB1", "cb"), ("XCB2", "cb")]
+RESISTORS = [("XRS1", "rs"), ("XRS2", "rs"), ("XRB1", "rb"), ("XRB2", "rb"), ("XRCM", "rcm"), ("XRT1", "rt"),
+             ("XRT2", "rt"), ("XRDT", "rdt"), ("XRDB", "rdb"), ("XRC1", "rc"), ("XRC2", "rc"), ("XRF", "rf")]
 
 
 @pytest.mark.parametrize("name, key", MOS)
@@ -44,11 +44,22 @@ def test_cascodes_at_rated_length():
     assert SIZES["m3_l"] >= 0.6
 
 
-def test_replica_is_one_finger_of_m1():
-    replica = INSTANCES["XMR"]
-    assert replica["w"] / replica["ng"] == pytest.approx(SIZES["m1_wf"])
-    assert replica["l"] == pytest.approx(SIZES["m1_l"])
-    assert replica["ng"] == SIZES["rep_nf"]
+def test_replica_is_one_finger_of_m1_under_one_of_m3():
+    for name, key in (("XMR", "m1"), ("XMRC", "m3")):
+        replica = INSTANCES[name]
+        assert replica["w"] / replica["ng"] == pytest.approx(SIZES[f"{key}_wf"])
+        assert replica["l"] == pytest.approx(SIZES[f"{key}_l"])
+        assert replica["ng"] == SIZES["rep_nf"]
+
+
+def test_follower():
+    follower = INSTANCES["XMF"]
+    assert (follower["w"], follower["l"], follower["ng"]) == pytest.approx((SIZES["mf_w"], SIZES["mf_l"], 1))
+
+
+def test_decoupling_capacitor():
+    assert INSTANCES["XCD"]["w"] == pytest.approx(SIZES["cd_w"])
+    assert INSTANCES["XCD"]["l"] == pytest.approx(SIZES["cd_l"])
 
 
 @pytest.mark.parametrize("name, key", SQUARES)
@@ -64,6 +75,6 @@ def test_resistors(name, key):
 
 
 def test_every_instance_is_sized_here():
-    named = {name for name, _ in MOS + SQUARES + RESISTORS} | {"XMR"}
+    named = {name for name, _ in MOS + SQUARES + RESISTORS} | {"XMR", "XMRC", "XMF", "XCD"}
     devices = {name for name, params in INSTANCES.items() if params}
     assert devices == named

@@ -1,6 +1,7 @@
-"""The S-parameter deck, run on the schematic at tt: the files it writes, the input tank only in
-the gain run, the tank file as a hard dependency."""
+"""The S-parameter deck, run on the schematic at tt and on a linear stand-in: the files it writes,
+the gate tank's loss only in the gain run, the tank file as a hard dependency."""
 import math
+import re
 import shutil
 
 import numpy as np
@@ -56,16 +57,34 @@ def input_admittance(s, z0):
     return y[0, 0]
 
 
-def test_stability_runs_have_no_input_tank(tt_run):
-    """With the tank the input is near resonance at f0; without it the gates are a capacitance."""
-    folder, _ = tt_run
-    _, s_gain, z0 = read_s2p(folder / "sp_gain.s2p")
-    _, s_dm, _ = read_s2p(folder / "sp_dm_f0.s2p")
-    c_with = input_admittance(s_gain[0], z0).imag / (2 * math.pi * F0)
-    c_without = input_admittance(s_dm[0], z0).imag / (2 * math.pi * F0)
-    # Differential input capacitance: half the 1.40 pF a side of the sizing notes, section 7.
-    assert 0.55e-12 < c_without < 0.85e-12
-    assert abs(c_with) < 0.1 * c_without
+@pytest.fixture(scope="module")
+def standin_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sp_standin")
+    code, log = kit.run_ngspice(kit.bench_deck("sp.sp", "tt", cells=kit.ROOT / "tests/cases/slice_standin.spice"), folder)
+    assert code == 0 and "rror" not in log, log[-2000:]
+    return folder
+
+
+def parallel(*z):
+    return 1 / sum(1 / x for x in z)
+
+
+@pytest.mark.parametrize("name, lossy", [("sp_gain.s2p", True), ("sp_dm_f0.s2p", False)])
+def test_gate_tank_loss_only_in_the_gain_run(standin_run, name, lossy):
+    """Review of the input network, I-3, on tests/cases/slice_standin.spice: each source pin has
+    10 kohm to vss and 600 fF to its gate, a gate 600 fF || 500 ohm, and the gate tank returns to
+    the centre tap, an AC ground in differential drive. The stand-in feeds nothing back, so Y11
+    is the input's alone: per side, halved for the differential port. The two runs differ by 19%
+    in conductance and 36% in susceptance, so a loss left in or taken out of the wrong run fails."""
+    l_in = float(re.search(r"\.param l_in=(\S+)n", (kit.ROOT / "benches/tanks.spice").read_text()).group(1)) * 1e-9
+    w0 = 2 * math.pi * F0
+    z_tank = 1j * w0 * l_in + (w0 * l_in / 10 if lossy else 1e-3)
+    z_gate = parallel(1 / (1j * w0 * 600e-15), 500.0, z_tank)
+    y_side = 1 / 10e3 + 1 / (1 / (1j * w0 * 600e-15) + z_gate)
+    _, s, z0 = read_s2p(standin_run / name)
+    got = input_admittance(s[0], z0)
+    assert got.real == pytest.approx(y_side.real / 2, rel=0.01, abs=0)
+    assert got.imag == pytest.approx(y_side.imag / 2, rel=0.01, abs=0)
 
 
 def test_quiescent_current(tt_run):
@@ -83,7 +102,7 @@ def test_missing_tank_file_is_an_error(tmp_path):
 
 
 @pytest.mark.parametrize("after, says", [
-    ("alter Rib = 1e12", "after the input tank was taken out"),
+    ("alter Rgn = 1e-3", "after the gate tank's loss was taken out"),
     ("alter V2 z0 = $&rcm", "after the ports turned to common mode"),
 ])
 def test_moved_operating_point_stops_the_run(tmp_path, after, says):

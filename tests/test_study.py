@@ -1,4 +1,4 @@
-"""The large-signal study: its make target's refusals, and its candidates' ports."""
+"""The large-signal study: its make target's refusals, and its candidates' pins."""
 import re
 import subprocess
 
@@ -26,10 +26,25 @@ def test_there_are_three_candidates_or_more():
     assert len(CANDIDATES) >= 3, CANDIDATES
 
 
-@pytest.mark.parametrize("candidate", CANDIDATES)
-def test_candidate_ports_equal_the_slice(candidate):
-    assert ports(kit.ROOT / "study/large_signal" / candidate / "driver_slice.spice") == \
-        ports(kit.ROOT / "cells/driver_slice.spice")
+SLICE_PINS = ports(kit.ROOT / "cells/driver_slice.spice")
+FIRST_PINS = "vdd vss inp inn outp outn rfp rfn ibias".split()
+CURRENT = [name for name in CANDIDATES if ports(kit.ROOT / "study/large_signal" / name / "driver_slice.spice") == SLICE_PINS]
+EARLIER = [name for name in CANDIDATES if name not in CURRENT]
+
+
+def test_the_chosen_candidate_has_the_slice_pins():
+    assert "captap" in CURRENT
+
+
+@pytest.mark.parametrize("candidate", EARLIER)
+def test_earlier_candidates_are_refused_with_their_commit(candidate):
+    """The earlier candidates have the first slice's pins, which the benches no longer drive; their
+    recorded figures came from the benches of commit 81539cc."""
+    assert ports(kit.ROOT / "study/large_signal" / candidate / "driver_slice.spice") == FIRST_PINS
+    code, out, err = make_study(candidate, "tt")
+    assert code != 0 and out == ""
+    assert len(err.strip().split("\n")) == 1
+    assert f"candidate '{candidate}' has the first slice's pins" in err and "commit 81539cc" in err
 
 
 def test_unknown_candidate_fails_with_one_line():

@@ -8,6 +8,7 @@ import numpy as np
 
 MEASURED_CYCLES = 4
 SMALL_SIGNAL_BELOW_DB = 20.0
+# Device stress and spectral lines count up to this far past the OP1dB drive
 STRESS_PAST_DB = 3.0
 # Spectral lines are searched up to this harmonic of f0.
 SPUR_HARMONICS = 5
@@ -21,9 +22,11 @@ STACK = (
 )
 # Drains of the top devices of the stacks, against the substrate (vss)
 TOP_DRAINS = ("v(outp)", "v(outn)")
-INPUTS = (("inp", "v(inp)", "i(vinp)"), ("inn", "v(inn)", "i(vinn)"))
-VECTORS = ("time", "v(src)", "v(inp)", "v(inn)", "i(vinp)", "i(vinn)", "v(outp)", "v(outn)", "v(rfp)",
-           "v(rfn)", "v(vdd)", "i(vdd)", "i(lop)", "i(lon)")
+# Each gate, and the currents into it from the input network: through the source pin (Cs and the
+# pin's DC path) and from the gate tank
+INPUTS = (("inp", "v(inp)", ("i(vsrcp)", "i(vtankp)")), ("inn", "v(inn)", ("i(vsrcn)", "i(vtankn)")))
+VECTORS = ("time", "v(src)", "v(rfinp)", "v(rfinn)", "v(inp)", "v(inn)", "i(vsrcp)", "i(vsrcn)", "i(vtankp)",
+           "i(vtankn)", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)", "v(vdd)", "i(vdd)", "i(lop)", "i(lon)")
 
 
 class Fault(Exception):
@@ -143,21 +146,33 @@ def mean(t, y, t0, t1):
     return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2) / (t1 - t0))
 
 
-def spur_line(t, y, f0, t0, t1):
-    """(dBc, frequency over f0) of the largest line between the harmonics of F0 over [T0, T1]."""
+def spur_line(t, y, f0, t0, t1, reference=None):
+    """(dBc, frequency over f0) of the largest line between the harmonics of F0 over [T0, T1],
+    against the amplitude REFERENCE at F0 (by default Y's own)."""
     cycles = int(round((t1 - t0) * f0))
-    fundamental = abs(fourier(t, y, f0, t0, t1))
-    if fundamental == 0:
+    if reference is None:
+        reference = abs(fourier(t, y, f0, t0, t1))
+    if reference == 0:
         raise Fault("no fundamental to refer the spectral lines to")
     lines = [(abs(fourier(t, y, k * f0 / cycles, t0, t1)), k / cycles)
              for k in range(1, SPUR_HARMONICS * cycles) if k % cycles]
     amplitude, ratio = max(lines)
-    return 20 * math.log10(max(amplitude, 1e-30 * fundamental) / fundamental), ratio
+    return 20 * math.log10(max(amplitude, 1e-30 * reference) / reference), ratio
 
 
-def spur_dbc(t, y, f0, t0, t1):
-    """Largest line between the harmonics of F0 over [T0, T1], in dB below the fundamental."""
-    return spur_line(t, y, f0, t0, t1)[0]
+def spur_dbc(t, y, f0, t0, t1, reference=None):
+    """Largest line between the harmonics of F0 over [T0, T1], in dB against the amplitude
+    REFERENCE at F0 (by default Y's own)."""
+    return spur_line(t, y, f0, t0, t1, reference)[0]
+
+
+def spur_nodes(data, stack=STACK):
+    """{name: wave} of the nodes searched for spectral lines: the differential output, its two
+    taps and the drain of every RF-path transistor, each once, in the stack's order."""
+    nodes = {"out": data["v(rfp)"] - data["v(rfn)"]}
+    for vector in ("v(rfp)", "v(rfn)", *(drain for _, drain, _, _ in stack if drain is not None)):
+        nodes.setdefault(vector[2:-1], data[vector])
+    return nodes
 
 
 # One drive level
@@ -207,16 +222,15 @@ def measure_level(data, level, plan, f0, rload, stack=STACK):
         return fourier(t, data[name], f0, t0, t1)
 
     v_src = phasor("v(src)")
-    v_in = phasor("v(inp)") - phasor("v(inn)")
-    vout_wave = data["v(rfp)"] - data["v(rfn)"]
-    v_out = fourier(t, vout_wave, f0, t0, t1)
+    v_in = phasor("v(rfinp)") - phasor("v(rfinn)")
+    v_out = phasor("v(rfp)") - phasor("v(rfn)")
     if abs(v_src) == 0 or abs(v_in) == 0 or abs(v_out) == 0:
         raise Fault(f"level {level + 1}: no drive or no output at f0")
     p_in = abs(v_src) ** 2 / (8 * rload)
     p_out = abs(v_out) ** 2 / (2 * rload)
     cin = {}
-    for side, v_name, i_name in INPUTS:
-        admittance = phasor(i_name) / phasor(v_name)
+    for side, v_name, i_names in INPUTS:
+        admittance = sum(phasor(name) for name in i_names) / phasor(v_name)
         cin[side] = admittance.imag / (2 * math.pi * f0)
     p_dc = -mean(t, data["v(vdd)"] * data["i(vdd)"], t0, t1)
     idd = -mean(t, data["i(vdd)"], t0, t1)
@@ -225,8 +239,10 @@ def measure_level(data, level, plan, f0, rload, stack=STACK):
     device = max(peaks, key=lambda name: peaks[name][0])
     stress, kind = peaks[device]
     vdb = max(float(np.max(data[name][selection])) for name in TOP_DRAINS)
-    spur, spur_ratio, spur_on = max((*spur_line(t, wave, f0, t0, t1), name) for name, wave in
-                                    (("out", vout_wave), ("outp", data["v(outp)"]), ("outn", data["v(outn)"])))
+
+    # Spectral lines on every node, against the output's fundamental
+    spur, spur_ratio, spur_on = max((*spur_line(t, wave, f0, t0, t1, abs(v_out)), name)
+                                    for name, wave in spur_nodes(data, stack).items())
     return {
         "pin_dbm": 10 * math.log10(p_in / 1e-3),
         "pout_dbm": 10 * math.log10(p_out / 1e-3),
@@ -283,9 +299,9 @@ def sweep_figures(levels):
                     f"OP1dB drive {drive_1db:.2f} dBm, so its gain is no small-signal gain")
     stress_limit = drive_1db + STRESS_PAST_DB
     if pin[-1] < stress_limit:
-        raise Fault(f"device stress needs drives up to {stress_limit:.2f} dBm, {STRESS_PAST_DB:g} dB past "
-                    f"the OP1dB drive of this run, but the last level is {pin[-1]:.2f} dBm "
-                    f"(review case R2-3)")
+        raise Fault(f"device stress and spectral lines need drives up to {stress_limit:.2f} dBm, "
+                    f"{STRESS_PAST_DB:g} dB past the OP1dB drive of this run, but the last level is "
+                    f"{pin[-1]:.2f} dBm (review case R2-3)")
 
     phase = np.degrees(np.unwrap(np.radians([level["phase_deg"] for level in levels])))
     ampm = largest_up_to(pin, np.abs(phase - phase[0]), drive_1db)
@@ -306,7 +322,7 @@ def sweep_figures(levels):
         "device_peaks": {device: largest_up_to(pin, [level["device_peaks"][device] for level in levels], stress_limit)
                          for device in levels[0].get("device_peaks", {})},
         "vdb_peak_v": largest_up_to(pin, [level["vdb_v"] for level in levels], stress_limit),
-        "spur_dbc": max(level["spur_dbc"] for level in levels),
+        "spur_dbc": largest_up_to(pin, [level["spur_dbc"] for level in levels], stress_limit),
         "drain_eff_pct": interpolate(pin, efficiency, drive_1db),
         "gain_expansion_db": max(0.0, float(np.max(gain - gain[0]))),
         "gain_small_db": gain[0],

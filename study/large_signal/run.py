@@ -20,7 +20,7 @@ name = "study_{name}"
 name = "driver_slice"
 layout = ""
 schematic = "study/large_signal/{name}/driver_slice.spice"
-ports = "vdd vss inp inn outp outn rfp rfn ibias"
+ports = "{ports}"
 
 [[bench]]
 name = "sp"
@@ -37,6 +37,11 @@ post = "venv/bin/python benches/post/pwr.py{stack}"
 def fail(message):
     print(f"make study: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def ports(path):
+    """The port list of the subcircuit driver_slice in the netlist at PATH."""
+    return re.search(r"(?im)^\.subckt\s+driver_slice\s+(.*)$", path.read_text()).group(1).split()
 
 
 def write_benches(name, out):
@@ -62,7 +67,8 @@ def write_benches(name, out):
             text = text.replace("\n.control\n", f"\n{saves}{extension}.control\n", 1)
         (out / f"{bench}.sp").write_text(text)
     option = f" --stack study/large_signal/{name}/stack.txt" if stack.is_file() else ""
-    (out / "driver.toml").write_text(CONFIG.format(name=name, stack=option))
+    (out / "driver.toml").write_text(CONFIG.format(name=name, stack=option,
+                                                   ports=" ".join(ports(ROOT / "cells/driver_slice.spice"))))
 
 
 def simulate(config, bench, corner, at=()):

@@ -1,9 +1,10 @@
-* Stand-in for driver_slice with linear parts of known value, for the probe decks' tests.
+* Stand-in for driver_slice with linear parts of known value, for the probe and bench decks' tests.
 * Per side: the drain is 500 fF || 1 kohm (through 1 uF, so no DC), the gate 600 fF || 500 ohm
 * to the bias line, each drain draws 4 mA DC, a 10 mS transconductor drives each drain and another
-* drives each tap (whose own load is 1 kohm to vss). Nodes x1, x2, c1, c2 and xio.vcas exist so
-* that the probes' prints find them.
-.subckt driver_slice vdd vss inp inn outp outn rfp rfn ibias
+* drives each tap (whose own load is 1 kohm to vss). Each source pin reaches its gate through
+* 600 fF and has 10 kohm to vss; the centre tap inc has 100 ohm to the bias line. Nodes x1, x2,
+* c1, c2 and xio.vcas exist so that the probes' prints find them.
+.subckt driver_slice vdd vss rfinp rfinn inp inn inc outp outn rfp rfn ibias
 Rbias ibias vss 8.8k
 Idp outp vss dc 4m
 Idn outn vss dc 4m
@@ -13,10 +14,15 @@ Rdp outp dp_r 1k
 Cdpb dp_r vss 1u
 Rdn outn dn_r 1k
 Cdnb dn_r vss 1u
+Csp rfinp inp 600f
+Csn rfinn inn 600f
+Rsp rfinp vss 10k
+Rsn rfinn vss 10k
 Cgp inp vss 600f
 Cgn inn vss 600f
 Rgp inp ibias 500
 Rgn inn ibias 500
+Rcm inc ibias 100
 Gdp outp vss inp ibias 10m
 Gdn outn vss inn ibias 10m
 Gtp rfp vss inp ibias 10m

@@ -10,14 +10,32 @@ One top cell, `driver_slice`:
 
 | part | content |
 |---|---|
-| driver | differential cascode class-A driver; cross-coupled neutralisation capacitors from each gate to the opposite drain |
-| bias | the pair's gate bias comes from a diode replica through bias resistors, not from a series tail source |
+| driver | differential cascode class-A driver; cross-coupled neutralisation capacitors from each gate to the opposite drain; the cascode gates at 0.93 VDD, partly bypassed, so that the stack splits the drain swing |
+| input | a series capacitor from each source pin to its gate, the series arm of a tapped-capacitor match; the gate tank of the bench resonates the gate |
+| output | a series capacitor from each drain lifts the 100 ohm load to about 600 ohm per side |
+| bias | the pair's gate bias comes from a cascoded replica through a follower and bias resistors, not from a series tail source; common-mode damping at the gate tank's centre tap |
 | reference (later) | beta-multiplier reference on rppd with a 4-bit start-up trim |
 | current DAC (later) | 5-bit binary current DAC into the replica; its code steps the quiescent current down with output power |
 
 The specification asks for 8 mA of quiescent current at full code, after the trim.
 Stepping the bias down with output power is bias adaptation ("Efficiency Enhancement Techniques for CMOS RF Power Amplifiers", section 3.2.3).
 The specification's limits are in the locked specification of the driver slice; "henbit-bias: architecture" says how the project meets them.
+
+### Pins
+
+Every pin is labelled on metal in the top cell.
+
+| pin | what |
+|---|---|
+| `vdd`, `vss` | supply, 3.3 V within 5%, and ground; vss is a star on the axis |
+| `rfinp`, `rfinn` | the source: 50 ohm a side, each pin 10.4 kohm to vss, so it may be driven with or without a DC block |
+| `inp`, `inn` | the gates of M1 and M2, where the gate tank lands; Cin is measured here |
+| `inc` | the gate tank's centre tap: it carries the gates' DC and common-mode current, no signal |
+| `outp`, `outn` | the cascode drains, where the output tank lands from vdd |
+| `rfp`, `rfn` | the output taps into the 100 ohm differential load |
+| `ibias` | the replica's current, 100 uA for 8 mA, from the bench until the reference and DAC are drawn |
+
+The tanks are the bench's, ideal inductors with series loss at Q = 10 (benches/tanks.spice): from each drain to vdd, and from each gate to inc.
 
 ## Commands
 
@@ -115,21 +133,21 @@ Bad input gets one line on stderr and exit status 2: an unknown device or corner
 signoff runs benches/pwr.sp at each corner, then `venv/bin/python benches/post/pwr.py` from the project's root with SIGNOFF_DIR, SIGNOFF_F0 and SIGNOFF_RLOAD set.
 By hand: `venv/bin/python benches/post/pwr.py --dir DIR --f0 1.75e9 --rload 100`.
 
-The deck is one transient at f0 with the load, baluns, DC blocks and tanks of the sp bench.
+The deck is one transient at f0 with the load, baluns and tanks of the sp bench.
 The drive steps through 16 levels of available power, from -35 to +3 dBm, the same list at every corner.
-Each level is held for 90 cycles and then 4 cycles are measured.
-The deck writes pwr.raw (the port nets, the input currents, the supply, and the stack's inner nets x1, x2, c1, c2) and pwr_plan.txt (levels and cycles).
+Each level is held for 40 cycles and then 4 cycles are measured.
+The deck writes pwr.raw (the port nets, the currents into each source pin and from each gate tank, the supply, and the stack's inner nets x1, x2, c1, c2) and pwr_plan.txt (levels and cycles).
 
 The post script integrates each vector over the measured cycles of each level and prints:
 
 | figure | value |
 |---|---|
 | `op1db_dbm` | output power into the 100 ohm load where the gain is 1 dB below the first level's, straight between levels |
-| `cin_change_pct` | largest change of Cin per side up to the OP1dB drive; Cin = Im(I_inp / V_inp) / (2 pi f0), V_inp from inp to vss |
-| `ampm_deg` | largest change of the phase of V_out relative to V_in (inp to inn) up to the OP1dB drive |
+| `cin_change_pct` | largest change of Cin per side up to the OP1dB drive; Cin = Im(I_g / V_inp) / (2 pi f0), V_inp from the gate inp to vss, I_g the current into the source pin and from the gate tank |
+| `ampm_deg` | largest change of the phase of V_out relative to V_in (rfinp to rfinn) up to the OP1dB drive |
 | `vds_peak_v` | largest drain-source, drain-gate or gate-source voltage of M1 to M4 (or of the transistors that `--stack FILE` lists) up to 3 dB past the OP1dB drive |
 | `vdb_peak_v` | peak of the top devices' drains against vss over the same levels |
-| `spur_dbc` | largest line between the harmonics of f0, up to the 5th, over every level, relative to the fundamental |
+| `spur_dbc` | largest line between the harmonics of f0, up to the 5th, on the output, the taps and every drain of the stack, relative to the output's fundamental, over the same levels |
 | `drain_eff_pct` | power into the load over the power from vdd, at the OP1dB drive |
 | `gain_expansion_db` | largest rise of the gain above the first level's |
 | `gain_small_db`, `pin_op1db_dbm`, `itail_op1db_ma` | the first level's gain, the OP1dB drive, and the drains' average current there |
@@ -138,11 +156,14 @@ The post script integrates each vector over the measured cycles of each level an
 A missing, empty or garbled file, a missing vector, a NaN, a run shorter than its plan, a first level less than 20 dB below the OP1dB drive, no 1 dB point within the list, or a last level less than 3 dB past the OP1dB drive: exit status 1, one line on stderr, and no figure.
 A table of every level goes to stderr.
 
+Cin counts the current into the source pin, and with it the pin's own 10.4 kohm to vss, which the bench cannot tell from the current through Cs. On the stand-in of tests/test_pwr_deck.py that reads 4.6 fF low on a gate of 600 fF; it moves nothing with drive, so Cin's change is the gate's alone.
+
 ## The large-signal study
 
-The large-signal study holds candidate stacks under study/large_signal/NAME/, each with the ports of driver_slice and its own tanks.
+The large-signal study holds candidate stacks under study/large_signal/NAME/, each with its own tanks.
 `make study CANDIDATE=NAME CORNER=ss_hot` runs one through the sp bench at -40, 27 and 125 C and the pwr bench at the corner's temperature, on its schematic, and prints every figure; build/study/NAME/CORNER.txt keeps them with the pwr post script's table of levels.
 An unknown name or corner stops make with one line.
+So does a candidate with the first slice's pins (all but captap): the benches drive the source pins and the gate tank now, and those candidates' figures came from the benches of commit 81539cc.
 A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4, and its drive.spice moves the drive list up when its gain lies below the specification's window.
 
 ## Where things are
@@ -158,7 +179,7 @@ A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4
 | benches/cgd.sp, probe_*.sp | the sizing's probes; `make probes CORNER=tt` runs them and judges nothing |
 | signoff/driver.toml | the sign-off configuration; it includes the specification's locked limits |
 | signoff/pending | what is not met or not built yet; CI prints it |
-| benches/pwr.sp | the power sweep; benches/post/pwr.py its post script |
+| benches/pwr.sp | the power sweep; benches/post/pwr.py its post script; benches/post/settle.py the time constants that the tests hold the settle count to |
 | tests/faults/*.patch | planted faults that signoff applies to a copy of the project |
 | doc/sizing.md | the hand calculation behind every size, and the figures with the runs that made them |
 | doc/design_review.rst | the review table: each design-review finding and the test or run that covers it |
@@ -167,17 +188,17 @@ A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4
 ## State
 
 What exists now:
-- The RF core of the slice: the cascode pair with C_N, the bias resistors, the output tap divider,
-  the cascode gate bias, common-mode damping at the gates, and the replica, fed from the port ibias.
+- The RF core of the slice, the large-signal study's raised stack with the tapped-capacitor input:
+  the cascode pair with C_N, the input's series caps and DC paths, the bias resistors, the common-mode
+  damping at the centre tap, the output lift, the raised cascode gate bias, and the cascoded replica
+  with its follower, fed from the port ibias.
 - Its layout, which signoff's drc, lvs and pex pass.
-- The S-parameter bench and the power sweep. signoff measures gain, K, mu, OP1dB, Cin change, AM-PM,
-  device stress and efficiency on the extracted slice at the three corners; doc/sizing.md gives the figures.
+- The S-parameter bench and the power sweep. signoff measures gain, K, mu and their common-mode
+  twins, OP1dB, Cin change, device stress, spectral lines, AM-PM and efficiency on the extracted slice
+  at the three corners, and every row of them is met; doc/sizing.md gives the figures.
 - The fault cn_tripled, which must fail the row k.
 - `henbit gmid`, the sizing tool's device tables.
 - The schematic netlists and the tank file are hand-written. `make netlists` only checks that they are there.
-
-Not met yet: OP1dB at ss_hot and tt, and device stress at every corner (signoff/pending gives the figures).
-The large-signal study's choice, stepup, meets them on its schematic; it is not drawn yet.
 
 Not built yet:
 - The sub-commands of `henbit` other than gmid ("henbit-bias: architecture", section 2).
