@@ -16,8 +16,8 @@ Power sweep bench of driver_slice: OP1dB, Cin change, AM-PM, device stress and e
 .param p11=-5.5 p12=-4.5 p13=-3.5 p14=-2 p15=0 p16=3
 * Cycles a level is held before its 4 measured cycles: at least five time constants of every network
 * that the drive moves. The slowest, the centre tap at ss_hot on the extracted slice, takes 3.6 cycles
-* (the sizing notes, section 13): 40 cycles are eleven of them.
-.param settle=40 measure=4
+* (the sizing notes, section 13): 30 cycles are eight of them.
+.param settle=30 measure=4
 * Levels simulated, from the first
 .param levels=16
 .param t_level='(settle+measure)/f0'
@@ -95,8 +95,6 @@ Rload p2 0 {rload}
 
 * As in benches/sp.sp: a 1 Tohm shunt on every node steadies the extracted slice's operating point
 .option rshunt=1e12
-* KLU solves the extracted slice's matrix in about 60% of the time that the default solver takes
-.option klu
 .save v(src) v(rfinp) v(rfinn) v(inp) v(inn) i(Vsrcp) i(Vsrcn) i(Vtankp) i(Vtankn)
 + v(inc) v(outp) v(outn) v(rfp) v(rfn) v(vdd) i(Vdd) i(Lop) i(Lon) v(xdut.x1) v(xdut.x2) v(xdut.c1) v(xdut.c2)
 

@@ -21,7 +21,7 @@ SETTLE = int(re.search(r"^\.param settle=(\d+)", DECK, re.M).group(1))
 LIST = [float(value) for value in re.findall(r"\bp\d+=(-?[\d.]+)", DECK)]
 EXTRACTED = kit.ROOT / "build/extracted/driver_slice.spice"
 # A drive past the OP1dB drive at every corner, where the drive moves the bias most
-SETTLE_LEVEL = -2.0
+SETTLE_LEVEL = 0.0
 # The networks that the drive moves, by their cycle means: the cascode gates, the gates and the
 # centre tap behind the gate tank, the cascode's source and the drains' current
 NETWORKS = ("v(xdut.c1)", "v(inp)", "v(inc)", "v(xdut.x1)", "i(lop)")
