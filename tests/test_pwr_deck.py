@@ -131,9 +131,9 @@ def test_standin_by_hand(standin_run):
     assert got["pout_dbm"] == pytest.approx(10 * math.log10(p_out / 1e-3), abs=0.05)
 
     # Cin per side: the current into the pin and from the tank over the gate's voltage. It is the
-    # gate's 600 fF, less 4.6 fF of the pin's 10 kohm, whose current the bench cannot tell from
-    # Cs's. Half of it (V_in taken differentially), its negative, or the pin's current alone
-    # (-618 fF) all lie far outside the 0.5%.
+    # gate's 600 fF, less about 5 fF of the pin's 10 kohm, whose current the bench cannot tell
+    # from Cs's. Half of it (V_in taken differentially), its negative, or the pin's current alone
+    # (about -750 fF at resonance) all lie far outside the 0.5%.
     current = v_pin / z_pin - v_gate / z_tank_in
     cin = (current / v_gate).imag / W0
     assert cin == pytest.approx(600e-15, rel=0.01, abs=0)

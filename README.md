@@ -135,7 +135,7 @@ By hand: `venv/bin/python benches/post/pwr.py --dir DIR --f0 1.75e9 --rload 100`
 
 The deck is one transient at f0 with the load, baluns and tanks of the sp bench.
 The drive steps through 16 levels of available power, from -35 to +3 dBm, the same list at every corner.
-Each level is held for 40 cycles and then 4 cycles are measured.
+Each level is held for 30 cycles and then 4 cycles are measured.
 The deck writes pwr.raw (the port nets, the currents into each source pin and from each gate tank, the supply, and the stack's inner nets x1, x2, c1, c2) and pwr_plan.txt (levels and cycles).
 
 The post script integrates each vector over the measured cycles of each level and prints:
@@ -156,7 +156,7 @@ The post script integrates each vector over the measured cycles of each level an
 A missing, empty or garbled file, a missing vector, a NaN, a run shorter than its plan, a first level less than 20 dB below the OP1dB drive, no 1 dB point within the list, or a last level less than 3 dB past the OP1dB drive: exit status 1, one line on stderr, and no figure.
 A table of every level goes to stderr.
 
-Cin counts the current into the source pin, and with it the pin's own 10.4 kohm to vss, which the bench cannot tell from the current through Cs. On the stand-in of tests/test_pwr_deck.py that reads 4.6 fF low on a gate of 600 fF; it moves nothing with drive, so Cin's change is the gate's alone.
+Cin counts the current into the source pin, and with it the pin's own 10.4 kohm to vss, which the bench cannot tell from the current through Cs. On the stand-in of tests/test_pwr_deck.py, with the gate tank of benches/tanks.spice, that reads 4.8 fF low on a gate of 600 fF. The pin's path is linear and its share moves little with drive, so Cin's change stays the gate's own.
 
 ## The large-signal study
 
@@ -195,7 +195,7 @@ What exists now:
 - Its layout, which signoff's drc, lvs and pex pass.
 - The S-parameter bench and the power sweep. signoff measures gain, K, mu and their common-mode
   twins, OP1dB, Cin change, device stress, spectral lines, AM-PM and efficiency on the extracted slice
-  at the three corners, and every row of them is met; doc/sizing.md gives the figures.
+  at the three corners, and every row of them is met; the sizing notes give the figures.
 - The fault cn_tripled, which must fail the row k.
 - `henbit gmid`, the sizing tool's device tables.
 - The schematic netlists and the tank file are hand-written. `make netlists` only checks that they are there.

@@ -1,7 +1,7 @@
 # Large-signal study of the driver slice
 
 The first slice meets gain, K and mu, but on its extracted netlist its OP1dB is +6.9 dBm at ss_hot
-and its cascode sees 5.2 V drain-source at ff_cold (the sizing notes, section 12). This page finds
+and its cascode sees 5.2 V drain-source at ff_cold (the sizing notes, section 14). This page finds
 a stack that meets every row together. It records seven netlists, each worked by hand and then run
 through the project's own sp and pwr benches at tt, ss_hot and ff_cold, and it chooses one, captap
 (section 2.6), which the slice in cells/ and its layout now draw.
@@ -10,8 +10,9 @@ The figures of the first six candidates come from `make study CANDIDATE=NAME COR
 the tree of commit 81539cc on 2026-12-20 between 03:10 and 03:12, with the first slice's pins. The
 benches have since moved to captap's pins (the source pins and the gate tank's centre tap), so
 `make study` now refuses those six with one line that names that commit; their netlists stay here
-as they ran. captap's figures come from the same target on the tree of commit 3c70484. The target writes the sp and pwr decks with the
-candidate's tanks into build/study/NAME/ and runs `signoff sim ... --schematic` on them. Gain and
+as they ran. captap's figures come from the same target on the tree of commit 3c70484. The target
+writes the sp and pwr decks with the candidate's tanks into build/study/NAME/ and runs
+`signoff sim ... --schematic` on them. Gain and
 the pwr figures are at the corner's own temperature; K and mu are the least over -40, 27 and 125 C.
 Device figures by hand come from the tables of `henbit gmid` (build/gmid, `make gmid`). Other probe
 figures come from `make probes CORNER=ss_hot NETLIST=... TANKS=...` on the same tree. The sizes
@@ -142,8 +143,10 @@ of susceptance) leaves the gate's own 652 fF and 3.73 mS, of which Rb (841 ohm) 
 gate tank (6.925 nH at Q = 10) adds 1.31 mS of loss. Seen from the gate, the source is 510 ohm in
 parallel, fed by Vs through 160 ohm, so at resonance the gate carries Vs x (510 || 198 ohm) / 160 ohm
 = 0.89 Vs, against about 0.86 Vs on raised's gate from a plain 50 ohm. On the schematic the match
-thus buys little: the device's own gate conductance, 2.5 mS, eats it. The extracted devices carry
-0.29 mS there (the sizing notes, section 14), and the same sum gives 1.27 Vs, 3.1 dB more.
+thus buys little: the device's own gate conductance, 2.5 mS, eats it. On the extracted netlist
+the gate probe reads 1356 fF and 291 ohm with the source, which leaves the gate 1.48 mS in all,
+Rb's 1.19 mS and only 0.29 mS of its devices (the sizing notes, section 14, says why); with its own
+6.10 nH tank the same sum gives 1.27 Vs, 3.1 dB more.
 
 ## 3. Figures
 
@@ -219,6 +222,9 @@ What the runs show, beside the hand figures:
   stays fixed: a common-mode oscillation. The sp bench's common-mode K (9.6) does not show it, so
   its loop closes inside the slice, which the port-to-port figures cannot see; we did not trace it
   further. spur_dbc is the figure that caught it.
+- captap, on the sizes that its extracted netlist set, gains 1.3 dB over raised at ss_hot on its
+  schematic and misses gain there by 1.1 dB; the input-network probe's captap_nocm, with Rb at
+  10.4 kohm, had 12.63 dB. Its stress and OP1dB follow raised's, as the output side is raised's.
 
 ## 4. The replica's cascode
 
@@ -228,26 +234,36 @@ The candidates' replica stacks M1's finger under M3's finger, whose gate is at v
 finger's drain sits where M1's does. A source follower (2 um, with 39 kohm to vss) sets the gates'
 bias from the top of that stack, where ibias holds the replica's current. At the nominal feed the
 drains then carry 8.03 to 8.52 mA against 8.00 mA (iq_unscaled_ma), 0.4 to 6.5% high; the first
-slice's plain replica read 8.41 mA at tt with vcas at 2.4 V (the sizing notes, section 9).
+slice's plain replica read 8.41 mA at tt with vcas at 2.4 V. At ff_cold that follower left the
+replica's cascode only 57 mV; the drawn captap gives it 5.22 kohm instead, for 8.03 to 8.10 mA at
+the nominal feed (the sizing notes, section 9).
 
-## 5. The choice: stepup
+## 5. The choice: captap
 
-stepup is the only candidate that meets every row at every corner on its schematic, and it keeps
-gain, K and mu met. Its narrowest margins are at ss_hot: gain 12.48 dB against 12 dB (12.18 dB with
-the inductor at Q = 8), and OP1dB +8.29 dBm against +8 dBm. Device stress is 3.26 V at ff_cold
-against 3.6 V. It also meets the stretch row ampm (3.2 degrees at most), which the first slice
-missed by 16.6 degrees.
+stepup was the first choice: the only candidate of the first six that met every row at every corner
+on its schematic. It is kept as a recorded attempt and is not drawn, because its spiral cannot be
+signed off ("henbit-bias: architecture", section 1.2.2). The kit has no inductor model; its Magic
+generator drew an inductor2 that fails the kit's DRC and merges the turns, so that the kit's LVS
+deck reads one turn; and the spiral's metal alone gives Q = 8 to 11, where stepup keeps 0.18 dB of
+gain at ss_hot at Q = 8.
 
-What the choice leaves open for the drawing:
-- The inductors. The kit has no inductor model, so the drawn slice needs a model of its own
-  spirals, given to signoff in `[spice] include`, and the gain margin rests on their loss. Their
-  area, about 0.1 mm2 for the pair, dominates the slice.
-- M1 stays at L = 0.45 um with 3.26 V drain-source at its peak at ff_cold. The study's one try at
-  L = 0.6 um lost 5.3 dB; the kit's 3.3 V rating of VGS for L of 0.6 um or more concerns the gate,
-  and M1's gate-source voltage stays far below that, while its drain-source peak is held to 3.6 V
-  by the row device_stress like every other device's.
-- The figures are the schematic's. No extraction credit is counted here; the first slice gained
-  1.4 dB at ss_hot from extraction, which stepup's own extracted netlist has yet to show.
+captap takes its place. On its schematic it misses gain at ss_hot by 1.1 dB (section 3), but its
+schematic understates the drawn slice: the single instance of 40 fingers there carries about ten
+times the gate conductance of the forty single fingers that the extraction gives (the sizing notes,
+section 14). Drawn and extracted, captap meets every row at every corner:
 
-Each candidate counts as a recorded attempt at the rows op1db and device_stress. Both stay on
-signoff/pending until the drawn stepup meets them on its extracted netlist.
+| corner | gain_db | k_min | mu_min | kcm_min | mucm_min | op1db_dbm | cin_change_pct | ampm_deg | vds_peak_v | vdb_peak_v | spur_dbc | drain_eff_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.63 | 7.96 | 1.040 | 1.78 | 1.040 | 9.78 | 1.37 | 0.7 | 3.18 | 6.01 | -105 | 23.5 |
+| ss_hot | 14.61 | 14.98 | 1.036 | 1.86 | 1.036 | 9.10 | 0.94 | 2.7 | 2.86 | 5.35 | -106 | 21.3 |
+| ff_cold | 17.54 | 3.83 | 1.044 | 1.82 | 1.044 | 9.52 | 0.82 | 2.8 | 3.42 | 6.58 | -103 | 21.9 |
+
+These come from the CI run of commit 464a1e3, ending 2026-12-20 at 12:27 (the sizing notes,
+sections 11 and 12).
+
+The narrowest margins are device stress at ff_cold, 3.42 V against 3.6 V, and gain at ss_hot,
+14.61 dB, 2.6 dB above the window's floor. M1 stays at L = 0.45 um; its drain-source peak is held to 3.6 V by the row
+device_stress like every other device's.
+
+Each candidate counts as a recorded attempt at the rows op1db and device_stress, which captap's
+extracted netlist now meets, so both left signoff/pending.

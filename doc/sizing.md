@@ -46,7 +46,8 @@ as the start-up trim will.
 - cap_cmim at 1.5 fF/um2: side = sqrt(90.0 / 1.5) = 7.75 um, 90.1 fF. The first slice drew 8.0 um
   for 97.0 fF at its M1's VDS of 1.17 V; the raised cascode gate lowers Cgd.
 - Least K on the extracted slice against the side of C_N is in section 14. The drawn side holds K
-  at 3.8 or more at every corner and temperature; the neutral point lies near 8 um.
+  at 3.8 or more at every corner and temperature; the neutral point moves with the corner, from
+  about 7.5 um at ss_hot to about 8.5 um at ff_cold.
 
 ## 4. Cascodes M3/M4
 
@@ -134,17 +135,53 @@ as the start-up trim will.
 
 The large-signal study record, section 2.6, works the input at tt: the gate carries 0.89 Vs on the
 schematic and 1.27 Vs extracted. The output side is the study's section 2.1: R_d per side is
-589 ohm || 1.32 kohm (the tank) || the stack's own loss. The extracted slice's gain of 16.7 dB at tt
-(section 11) lies 4.4 dB above the schematic's 12.3 dB; 3.1 dB of it is the gate's conductance
+589 ohm || 1.32 kohm (the tank) || the stack's own loss. The extracted slice's gain of 16.6 dB at tt
+(section 11) lies 4.3 dB above the schematic's 12.3 dB; 3.1 dB of it is the gate's conductance
 (section 14), the rest the drain's lower loss (496 ohm against 442 ohm on the schematic).
 
 ## 11. Figures on the extracted slice
 
-FIGURES_11
+`signoff run signoff/driver.toml` of `.ci/run` on a clean clone of commit 464a1e3, ending 2026-12-20
+at 12:27: SIGNOFF OPEN, with only the parts not built yet open; lock, drc, lvs and pex pass, and the
+fault cn_tripled is caught. Gain at each corner's own temperature; K, mu and their common-mode twins
+the least over -40, 27 and 125 C; the drains' current at the nominal feed of 100 uA, before the
+benches scale it:
+
+| corner | gain_db | k_min | mu_min | kcm_min | mucm_min | iq_unscaled_ma |
+|---|---|---|---|---|---|---|
+| tt | 16.63 | 7.96 | 1.040 | 1.78 | 1.040 | 7.93 |
+| ss_hot | 14.61 | 14.98 | 1.036 | 1.86 | 1.036 | 7.93 |
+| ff_cold | 17.54 | 3.83 | 1.044 | 1.82 | 1.044 | 7.98 |
+
+- gain (12 to 20 dB), k, mu, k_common_mode and mu_common_mode (each at least 1) are met at every
+  corner and temperature. Gain has 2.6 dB to the window's floor at ss_hot and 2.5 dB to its top at
+  ff_cold.
+- The least K lies at ff_cold, -40 C, at 2.0 GHz; the least kcm at tt, -40 C, at 1.66 GHz. The
+  least mu lies at 0.1 GHz at every point, where the output is nearly lossless; Rt sets it.
+- K and mu are measured at the one bias that the ibias port gives (8 mA); per code 0 to 31 they
+  arrive with the DAC.
+- Area: 9151 um2 (103 um x 88 um), against 12592 um2 for the first slice.
 
 ## 12. Large-signal figures on the extracted slice
 
-FIGURES_12
+The pwr bench (section 13) in the same signoff run:
+
+| corner | op1db_dbm | OP1dB drive (dBm) | cin_change_pct | ampm_deg | vds_peak_v | M1's peak (V) | vdb_peak_v | spur_dbc | drain_eff_pct | itail at OP1dB (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.78 | -5.85 | 1.37 | 0.66 | 3.18 | 2.84 | 6.01 | -104.9 | 23.5 | 11.80 |
+| ss_hot | 9.10 | -4.51 | 0.94 | 2.65 | 2.86 | 2.51 | 5.35 | -106.1 | 21.3 | 11.72 |
+| ff_cold | 9.52 | -7.02 | 0.82 | 2.84 | 3.42 | 3.16 | 6.58 | -102.6 | 21.9 | 11.31 |
+
+- OP1dB is +9.10 dBm or more, 1.10 dB over the specification's +8 dBm at ss_hot.
+- Device stress is 3.42 V at most, against 3.6 V: M3's drain-source peak at ff_cold, with M1 at
+  3.16 V beside it. The drains' peak against the substrate, 6.58 V, lies far below the kit's 12 V.
+- Cin changes by 1.37% at most (limit 15%), and the stretch row ampm is met, 2.84 degrees at most.
+- No spectral line between the harmonics rises above -102.6 dBc on any output or drain up to 3 dB
+  past the OP1dB drive (limit -60 dBc), and the gain never rises above its small-signal value.
+- The drains' average current rises from 8 mA to 11.3 to 11.8 mA at the OP1dB drive, as section 1.1
+  of "henbit-bias: architecture" expects of the replica bias.
+- A second computation agrees: the first level's gain (16.63, 14.60 and 17.54 dB) is the sp bench's
+  gain_db within 0.01 dB.
 
 ## 13. The power sweep: drive list, settling and time step
 
@@ -166,9 +203,9 @@ cycles until each stays within exp(-5) of its step:
 | drains' current, i(lop) | 1.6 | 2.0 | 1.6 | 1.0 / 1.6 / 1.2 |
 | output's envelope | 1.0 | 1.0 | 0.8 | 0.8 / 0.8 / 1.0 |
 
-Time constants in cycles of f0, on the extracted slice of commit 3c70484 but for the last column,
-run on 2026-12-20 at 12:15 with the deck of 30 settle cycles. The slowest is 3.4 cycles; five of
-them are 17.
+Time constants in cycles of f0, on the extracted slice of commit 3c70484, whose layout commit
+464a1e3 keeps, but for the last column; run on 2026-12-20 at 12:10 with the pwr deck of commit
+464a1e3. The slowest is 3.4 cycles; five of them are 17.
 
 The source pins sit at the balun's 0 V and move nothing. Each level is held for 30 cycles and
 measured for 4. The tests fit the same networks at the three corners on the schematic and at
@@ -184,7 +221,8 @@ transient with "Timestep too small" at outp, and under signoff in the CI run of 
 ran past its 30 minutes; the default solver runs through (2026-12-20, two levels of the deck), and
 its spectral lines lie 15 dB lower (section 14).
 
-FIGURES_13_COST
+Cost. One corner is 16 levels of 34 cycles, 544 cycles. In the CI run of commit 464a1e3 on 8
+cores the spec group took 634 s with the three pwr runs side by side, and `.ci/run` 819 s.
 
 ## 14. The raised stack and the tapped-capacitor input
 
@@ -229,10 +267,16 @@ before commit 3c70484, with Cb at 12 um:
 
 With Cb at 10.5 um and the tanks of the drawn slice, the same runs on the extracted netlist of the
 signoff run of 2026-12-20 ending at 10:53 read least K 3.84 with C_N at 7.75 um and 4.76 at 7.9 um. We draw
-7.75 um, the Cgd of section 3: 3 squares of Rb leave 2.2 dB to the window's top at ff_cold and
-2.7 dB to its bottom at ss_hot, and K near 4.
+7.75 um, the Cgd of section 3: with 3 squares of Rb the gain keeps 2.5 dB to the window's top at
+ff_cold and 2.6 dB to its floor at ss_hot, and K stays near 4 (section 11).
 
-FIGURES_14_CN
+The fault cn_tripled. Before the fault was planted on this slice we probed it as the fault builds
+it: tests/faults/cn_tripled.patch applied to a copy of the tree of commit 3c70484 (C_N 13.42 um,
+three times the area), `make layout`, extraction and the sp bench at the nine points (2026-12-20,
+ending at 11:21). K reads -1.89, -2.07 and -1.69 at tt, ss_hot and ff_cold at their own
+temperatures, from -2.07 to -1.67 over all nine, with its least between 4.0 and 5.2 GHz: the
+neutralisation overshoots at every corner, and the fault fails the row k, as it names. Cin change
+with C_N tripled was not probed: the slice is unstable there.
 
 The line at 0.75 f0. The input-network probe saw -80.8 dBc on outn at 0.75 f0 at -9.5 dBm of
 drive. It was the KLU solver's. On the extracted slice of commit 3c70484, one level at -9.5 dBm held
