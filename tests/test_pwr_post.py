@@ -323,6 +323,17 @@ def level_record(outp_peak, outn_peak, lines=None, cin=1.4e-12, cycles=5, points
     return data
 
 
+def test_m1_gate_is_the_gate_pin():
+    """M1's gate is the gate inp, not the source pin behind Cs (review of the input network). The
+    drain, 1.2 V with 0.8 V of swing, peaks at 2.0 V against vss and at 1.5 V against the gate,
+    0.8 V with 0.3 V in antiphase; against the source pin, 0.4 V at 0.3 rad from the gate, the
+    drain would read 2.39 V."""
+    data = level_record(2.0, 2.0)
+    selection = data["time"] >= 1 / F0
+    peaks = pwr.device_peaks(data, selection)
+    assert peaks["M1"] == (pytest.approx(2.0, abs=2e-3), "drain-source")
+
+
 @pytest.mark.parametrize("outp_peak, outn_peak", [(2.0, 3.0), (3.0, 2.0)])
 def test_top_drain_peak_in_both_orders(outp_peak, outn_peak):
     got = pwr.measure_level(level_record(outp_peak, outn_peak), 0, (1, 1, 4), F0, 100.0)
