@@ -55,6 +55,18 @@ def test_cycle_means_of_a_record():
     assert 3.0 <= got["amplitude"] <= 3.2
 
 
+@pytest.mark.parametrize("drift, settled", [(0.019, True), (0.021, False)])
+def test_last_quarter_may_move_two_percent_of_the_step(drift, settled):
+    """A step of 1 V that settles by cycle 40, then drifts by DRIFT V over its last 25 cycles."""
+    cycles = np.arange(100)
+    series = 1.0 - np.exp(-cycles / 4.0) + drift * np.clip((cycles - 75) / 24, 0, 1)
+    if settled:
+        assert settle.time_constant(series) > 0
+    else:
+        with pytest.raises(pwr.Fault, match="still moving in its last quarter"):
+            settle.time_constant(series)
+
+
 @pytest.mark.parametrize("series, says", [
     (np.ones(50), "no step to fit"),
     (np.linspace(0, 1, 50), "still moving in its last quarter"),
