@@ -15,8 +15,8 @@ Power sweep bench of driver_slice: OP1dB, Cin change, AM-PM, device stress and e
 .param p1=-35 p2=-25 p3=-18 p4=-14 p5=-12 p6=-10.5 p7=-9.5 p8=-8.5 p9=-7.5 p10=-6.5
 .param p11=-5.5 p12=-4.5 p13=-3.5 p14=-2 p15=0 p16=3
 * Cycles a level is held before its 4 measured cycles: at least five time constants of every network
-* that the drive moves. The slowest, the centre tap at ss_hot on the extracted slice, takes 3.6 cycles
-* (the sizing notes, section 13): 30 cycles are eight of them.
+* that the drive moves. The slowest, at ss_hot on the extracted slice, takes 3.4 cycles (the sizing
+* notes, section 13): 30 cycles are almost nine of them.
 .param settle=30 measure=4
 * Levels simulated, from the first
 .param levels=16

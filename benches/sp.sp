@@ -79,7 +79,7 @@ set iq_ref = $&iq_ma
 sp lin 1 $&f0v $&f0v
 let Rbase = rdm
 wrs2p sp_gain.s2p
-* K and mu: differential, gate tank lossless (a milliohm of series R against 74 ohm of reactance)
+* K and mu: differential, gate tank lossless (a milliohm of series R against 67 ohm of reactance)
 alter Rgp = 1e-3
 alter Rgn = 1e-3
 op
