@@ -1,6 +1,6 @@
 # henbit-bias: set-up, build from source, tests and sign-off of the driver slice.
 #   make          venv, netlists, layout, then signoff run signoff/driver.toml
-#   make test     the same build, pytest, signoff run signoff/driver.toml whole, signoff/pending
+#   make test     the same build, signoff run signoff/driver.toml whole with pytest, signoff/pending
 SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -48,15 +48,24 @@ gmid: venv
 	  bin/henbit gmid $$device -L {0.45 0.6 1.0} -corners {tt ss ff} -plot || exit 1; \
 	done
 
-# pytest and signoff run side by side, so that one run shows both and the long simulations of
-# each share the cores; either failing fails the target. pytest's output follows signoff's, and
-# signoff/pending is printed whenever signoff ran.
+# signoff's bench runs get the cores first. With four cores or more, signoff takes all but two and
+# pytest runs beside it on those two; with fewer, pytest runs after signoff. The tests marked
+# signoff_run read signoff's run, so they always come last. Either failing fails the target;
+# pytest's output follows signoff's, and signoff/pending is printed whenever signoff ran.
+PYTEST := venv/bin/python -m pytest -q
 test: venv netlists layout gmid
-	@status=0; mkdir -p build; \
-	venv/bin/python -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	signoff run $(CONFIG) || status=1; \
-	wait $$tests || status=1; \
+	@status=0; mkdir -p build; cores=$$(nproc); echo "make test: $$cores cores"; \
+	if [ "$$cores" -ge 4 ]; then \
+	  $(PYTEST) -m "not signoff_run" tests > build/pytest.log 2>&1 & tests=$$!; \
+	  signoff run -j $$((cores - 2)) $(CONFIG) || status=1; \
+	  wait $$tests || status=1; \
+	else \
+	  signoff run -j $$cores $(CONFIG) || status=1; \
+	  $(PYTEST) -m "not signoff_run" tests > build/pytest.log 2>&1 || status=1; \
+	fi; \
+	$(PYTEST) -m signoff_run tests > build/pytest_signoff_run.log 2>&1 || status=1; \
 	echo "--- pytest"; cat build/pytest.log; \
+	echo "--- pytest, the tests that read signoff's run"; cat build/pytest_signoff_run.log; \
 	echo "--- signoff/pending"; cat signoff/pending || status=1; \
 	exit $$status
 

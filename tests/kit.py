@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+# The run of `signoff run signoff/driver.toml` that make test has just made
+SIGNOFF_RUN = ROOT / "build/signoff/driver"
 CORNERS = {  # process, res, cap, temp, vdd: the specification's three corners
     "tt": ("tt", "typ", "typ", 27, 3.3),
     "ss_hot": ("ss", "wcs", "wcs", 125, 3.135),
@@ -61,3 +63,13 @@ def values(log):
             except (ValueError, IndexError):
                 pass
     return found
+
+
+def signoff_run(bench, corner, files=(), top=SIGNOFF_RUN):
+    """The folder of signoff's run of BENCH at CORNER, holding its log and FILES; fails naming what
+    is missing."""
+    folder = top / "spec" / bench / corner
+    for name in ("run.log", *files):
+        if not (folder / name).is_file():
+            raise AssertionError(f"signoff's {bench} run at {corner} has no {name} in {folder}: run signoff first")
+    return folder

@@ -187,41 +187,85 @@ def test_schematic_settling(tmp_path, corner):
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """The full deck at tt under a 4 GB address-space limit, and one level at ff_cold held four times
-    the settle count, on the netlist that signoff extracts; both run at once."""
+def extracted_settle(tmp_path_factory):
+    """One level at ff_cold held four times the settle count, on the netlist that signoff extracts."""
     done = subprocess.run(["signoff", "extract", "signoff/driver.toml", "driver_slice"], cwd=kit.ROOT,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 0 and EXTRACTED.is_file(), done.stdout + done.stderr
-    runs = {}
-    for name, corner, params in (("full", "tt", ""),
-                                 ("settle", "ff_cold", f"settle={4 * SETTLE} levels=1 p1={SETTLE_LEVEL}")):
-        folder = tmp_path_factory.mktemp(f"pwr_extracted_{name}")
-        text = kit.bench_deck("pwr.sp", corner, cells=EXTRACTED, extra=[f".param {params}"] if params else ())
-        kit.prepare_run(text, folder)
-        runs[name] = (folder, subprocess.Popen(
-            ["prlimit", "--as=4000000000", "ngspice", "-b", "deck.sp"], cwd=folder, env=kit.ngspice_env(),
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
-    results = {}
-    for name, (folder, process) in runs.items():
-        log, _ = process.communicate(timeout=3600)
-        results[name] = (folder, process.returncode, log)
-    return results
-
-
-def test_extracted_deck_runs_in_4_gb(extracted, capsys):
-    """Design review DR-12: every saved vector stays in memory; the deck saves few."""
-    folder, code, log = extracted["full"]
+    folder = tmp_path_factory.mktemp("pwr_extracted_settle")
+    text = kit.bench_deck("pwr.sp", "ff_cold", cells=EXTRACTED,
+                          extra=[f".param settle={4 * SETTLE} levels=1 p1={SETTLE_LEVEL}"])
+    code, log = kit.run_ngspice(text, folder, timeout_s=3600)
     assert code == 0 and "rror" not in log, log[-3000:]
-    pwr.main(["--dir", str(folder), "--f0", str(F0), "--rload", str(RLOAD)])
-    assert "op1db_dbm = " in capsys.readouterr().out
+    return folder
 
 
-def test_extracted_settling(extracted):
+def test_extracted_settling(extracted_settle):
     """Design review DR-10 and I-2 on the extracted slice: one level's figures after the settle
     count and after four times it, and the count at least five time constants of each network."""
-    folder, code, log = extracted["settle"]
-    assert code == 0 and "rror" not in log, log[-3000:]
+    folder = extracted_settle
     agree(level_figures(folder, 0, SETTLE, levels=1), level_figures(folder, 0, 4 * SETTLE, levels=1))
     found = time_constants(folder)
     assert SETTLE >= 5 * max(found.values()), found
+
+
+# Memory
+
+ADDRESS_SPACE = 4_000_000_000
+# While a vector grows, its old and new blocks may both be held beside the data being written
+HELD_COPIES = 3
+
+
+def run_limited(deck_text, folder, address_space):
+    """Run DECK_TEXT in ngspice in FOLDER under an address-space limit; (exit status, log)."""
+    kit.prepare_run(deck_text, folder)
+    done = subprocess.run(["prlimit", f"--as={address_space}", "ngspice", "-b", "deck.sp"], cwd=folder,
+                          env=kit.ngspice_env(), capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+@pytest.mark.signoff_run
+def test_extracted_deck_runs_in_4_gb(tmp_path):
+    """Design review DR-12: ngspice holds every saved vector in memory, so the whole deck on the
+    extracted slice must run in 4 GB. signoff's runs of the whole deck at the three corners give
+    its vectors and points. A short run of the same deck on signoff's extracted netlist then runs
+    under 4 GB less three copies of the whole run's vectors, which leaves what ngspice needs
+    besides them."""
+    whole = {}
+    for corner in kit.CORNERS:
+        folder = kit.signoff_run("pwr", corner, files=("pwr.raw", "pwr_plan.txt", "post.log"))
+        assert pwr.read_plan(folder / "pwr_plan.txt") == (len(LIST), SETTLE, pwr.MEASURED_CYCLES)
+        whole[corner] = pwr.read_raw(folder / "pwr.raw")
+        assert "op1db_dbm = " in (folder / "post.log").read_text(), corner
+    names = {corner: sorted(data) for corner, data in whole.items()}
+    assert names["tt"] == names["ss_hot"] == names["ff_cold"]
+    points = max(len(data["time"]) for data in whole.values())
+    held = HELD_COPIES * 8 * len(names["tt"]) * points
+    assert held < ADDRESS_SPACE, f"{len(names['tt'])} vectors of {points} points"
+
+    netlist = kit.SIGNOFF_RUN / "netlists/driver_slice.spice"
+    assert netlist.is_file(), f"signoff's extracted netlist is missing: {netlist}"
+    text = kit.bench_deck("pwr.sp", "tt", cells=netlist, extra=[".param levels=1 settle=6"])
+    code, log = run_limited(text, tmp_path, ADDRESS_SPACE - held)
+    assert code == 0 and "rror" not in log, log[-3000:]
+    assert sorted(pwr.read_raw(tmp_path / "pwr.raw")) == names["tt"]
+
+
+def test_address_space_limit_stops_ngspice(tmp_path):
+    """The limit bites: 20 MB is less than ngspice needs to load the kit's models."""
+    text = kit.bench_deck("pwr.sp", "tt", extra=[".param levels=1 settle=6"])
+    code, _ = run_limited(text, tmp_path, 20_000_000)
+    assert code != 0
+    assert not (tmp_path / "pwr.raw").exists()
+
+
+@pytest.mark.parametrize("missing", ["run.log", "pwr.raw"])
+def test_missing_signoff_run_fails(tmp_path, missing):
+    """A test that reads signoff's run fails where a file of it is missing."""
+    folder = tmp_path / "spec/pwr/tt"
+    folder.mkdir(parents=True)
+    for name in ("run.log", "pwr.raw"):
+        if name != missing:
+            (folder / name).write_text("")
+    with pytest.raises(AssertionError, match=f"signoff's pwr run at tt has no {missing}"):
+        kit.signoff_run("pwr", "tt", files=("pwr.raw",), top=tmp_path)
