@@ -42,10 +42,12 @@ The tanks are the bench's, ideal inductors with series loss at Q = 10 (benches/t
 | command as typed | does |
 |---|---|
 | `make` | set-up (the venv), checks the hand-written netlists, builds the layout from source, then `signoff run signoff/driver.toml` |
-| `make test` | the same set-up and build and the device tables (`make gmid`), then pytest and `signoff run signoff/driver.toml` whole side by side, then prints signoff/pending |
+| `make test` | the same set-up and build and the device tables (`make gmid`), then `signoff run signoff/driver.toml` whole with pytest, then prints signoff/pending |
 
 `make test` fails when pytest fails or when signoff exits non-zero.
-pytest and signoff run side by side; pytest's output comes after signoff's, and signoff/pending is printed whenever signoff ran.
+signoff's bench runs take the cores first. With four cores or more, signoff gets all but two (`-j`) and pytest runs beside it on those two; with fewer, pytest runs after signoff.
+The tests marked `signoff_run` read signoff's run in build/signoff/driver/ instead of simulating it again, so they run last, and fail where that run is missing.
+pytest's output comes after signoff's, and signoff/pending is printed whenever signoff ran.
 CI runs `bash .ci/run`: it checks the tools, runs `make venv`, then `make test`, and prints the wall time and `nproc`.
 
 The last line of signoff is the verdict:
