@@ -221,8 +221,17 @@ transient with "Timestep too small" at outp, and under signoff in the CI run of 
 ran past its 30 minutes; the default solver runs through (2026-12-20, two levels of the deck), and
 its spectral lines lie 15 dB lower (section 14).
 
-Cost. One corner is 16 levels of 34 cycles, 544 cycles. In the CI run of commit 464a1e3 on 8
-cores the spec group took 634 s with the three pwr runs side by side, and `.ci/run` 819 s.
+Cost. One corner is 16 levels of 34 cycles, 544 cycles, about 15 one-core minutes on the extracted
+slice. `.ci/run` on clean clones of commit 7760090, where signoff's bench runs take the cores first
+and pytest no longer runs the whole deck again:
+
+| cores | `.ci/run` | signoff's spec group | pytest beside or after signoff | pytest after signoff |
+|---|---|---|---|---|
+| 2 (`taskset -c 0,1`) | 2604 s | 1841 s | 281 s, after | 16 s |
+| 8 | 1251 s | 977 s | 301 s, beside | 22 s |
+
+Other simulations ran on the machine during both, on its other six cores during the 2-core run
+and beside the 8-core run.
 
 ## 14. The raised stack and the tapped-capacitor input
 
