@@ -8,15 +8,15 @@ CONFIG := signoff/driver.toml
 
 .DEFAULT_GOAL := all
 # layout, like venv and signoff, is also a folder here: phony, or make would call it up to date.
-.PHONY: all venv netlists layout gmid test signoff probes study
+.PHONY: all venv netlists cells layout gmid test signoff probes study
 
 all: venv netlists layout signoff
 
 # The layout's targets are the layout's owner's. A missing layout/layout.mk stops make with its
-# name; only `make venv`, `make gmid`, `make probes` and `make study`, which need no layout, read
-# without it.
+# name; only `make venv`, `make gmid`, `make netlists`, `make cells`, `make probes` and `make study`,
+# which need no layout, read without it.
 ifneq ($(MAKECMDGOALS),)
-NEEDS_LAYOUT := $(filter-out venv gmid probes study,$(MAKECMDGOALS))
+NEEDS_LAYOUT := $(filter-out venv gmid netlists cells probes study,$(MAKECMDGOALS))
 else
 NEEDS_LAYOUT := all
 endif
@@ -31,29 +31,43 @@ venv/.installed: requirements.txt
 	venv/bin/pip install -r requirements.txt
 	touch $@
 
-# The schematic netlists are hand-written for now (henbit size will generate them): this only
-# checks that every file the benches and signoff read is there, and says so.
-NETLISTS := cells/driver_slice.spice benches/tanks.spice \
-	$(addprefix cells/,$(shell sed -n 's/^\.include[[:space:]]*//p' cells/driver_slice.spice 2>/dev/null))
-netlists:
-	@missing=0; for f in $(NETLISTS); do \
-	  if [ -s "$$f" ]; then echo "netlists: $$f present"; \
-	  else echo "netlists: $$f missing or empty" >&2; missing=1; fi; \
-	done; exit $$missing
-
-# The sizing tool's device tables: each device at three lengths and the three corners, with plots.
+# The sizing tool's device tables: each device at three lengths and the three corners, with plots,
+# and the nmos again at pre_layout 0, as the extraction has it. make gmid JOBS=2 runs two workers.
 GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
+JOBS ?= $(shell nproc)
 gmid: venv
 	@for device in $(GMID_DEVICES); do \
-	  bin/henbit gmid $$device -L {0.45 0.6 1.0} -corners {tt ss ff} -plot || exit 1; \
+	  bin/henbit gmid $$device -L {0.45 0.6 1.0} -corners {tt ss ff} -jobs $(JOBS) -plot || exit 1; \
 	done
+	@bin/henbit gmid sg13_hv_nmos -L {0.45 0.6 1.0} -corners {tt ss ff} -pre_layout 0 -jobs $(JOBS) -plot
+
+# The tables that henbit size driver reads: sg13_hv_nmos at M1's and M3's lengths, at both
+# pre_layout values. A stamp keeps them until the tool that writes them changes.
+HENBIT := bin/henbit $(wildcard lib/henbit/*.tcl)
+SIZING_TABLES := build/gmid/sizing.done
+$(SIZING_TABLES): bin/henbit lib/henbit/gmid.tcl lib/henbit/kit.tcl lib/henbit/ngspice.tcl
+	bin/henbit gmid sg13_hv_nmos -L {0.45 0.6} -corners {tt ss ff} -jobs $(JOBS)
+	bin/henbit gmid sg13_hv_nmos -L {0.45 0.6} -corners {tt ss ff} -pre_layout 0 -jobs $(JOBS)
+	touch $@
+
+# The schematic netlists, the sizes and the benches' tanks from the sizing tool into build/driver.
+# The committed copies in cells/ and benches/ must equal them ([[rebuilt]] in the sign-off
+# configuration); make cells copies them over after a change of the sizing.
+DRIVER := build/driver
+netlists: $(DRIVER)/sizes.tcl
+$(DRIVER)/sizes.tcl: spec/driver.tcl $(HENBIT) $(SIZING_TABLES)
+	bin/henbit size driver -spec spec/driver.tcl -o $(DRIVER)
+
+cells: netlists
+	cp $(addprefix $(DRIVER)/,sizes.tcl drv_core.spice drv_io.spice replica.spice) cells/
+	cp $(DRIVER)/tanks.spice benches/tanks.spice
 
 # signoff's bench runs get the cores first. With four cores or more, signoff takes all but two and
 # pytest runs beside it on those two; with fewer, pytest runs after signoff. The tests marked
 # signoff_run read signoff's run, so they always come last. Either failing fails the target;
 # pytest's output follows signoff's, and signoff/pending is printed whenever signoff ran.
 PYTEST := venv/bin/python -m pytest -q
-test: venv netlists layout gmid
+test: venv netlists layout
 	@status=0; mkdir -p build; cores=$$(nproc); echo "make test: $$cores cores"; \
 	if [ "$$cores" -ge 4 ]; then \
 	  $(PYTEST) -m "not signoff_run" tests > build/pytest.log 2>&1 & tests=$$!; \

@@ -2,14 +2,16 @@ Cgd probe: whole gate-drain capacitance of M1 at its operating point
 * The capacitance that C_N must equal (architecture section 1.3, design review DR-1): the
 * gate current that an AC drain voltage causes, Im(I_g) / (2*pi*f*V_d), so that overlap
 * and fringe capacitance are in it. PSP's own [cgd] leaves them out.
+* M1 is written as drawn, forty single fingers. pre_layout=0 gives the devices as Magic's
+* extraction writes them, whose own gate-drain wiring comes on top.
 * Run by hand: ngspice -b benches/cgd.sp (with the kit's .spiceinit beside it or in
 * SPICE_USERINIT_DIR, and the models given as below).
-.param f0=1.75e9 id=4e-3 vds=1.74 wtot=400u ng=40 lg=0.45u
+.param f0=1.75e9 id=4e-3 vds=1.73 wf=10u fingers=40 lg=0.45u pre=0
 .lib cornerMOShv.lib mos_tt
 
 Vg g 0 dc 0.9 ac 0
 Vd d 0 dc {vds} ac 1
-XM1 d g 0 0 sg13_hv_nmos w={wtot} l={lg} ng={ng}
+XM1 d g 0 0 sg13_hv_nmos w={wf} l={lg} ng=1 m={fingers} pre_layout={pre}
 .csparam f0v={f0}
 .csparam idv={id}
 

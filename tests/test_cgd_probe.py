@@ -8,6 +8,7 @@ import kit
 
 DEVICE_LINE = re.compile(r"(?m)^XM1 d g 0 0 sg13_hv_nmos .*$")
 CMIM_FF_PER_UM2 = 1.5  # cap_carea of the kit's typical cap corner
+CMIM_FF_PER_UM_EDGE = 0.04  # and its edge term
 
 
 def probe_deck(replace=None):
@@ -36,8 +37,15 @@ def test_linear_network_gives_its_gate_drain_capacitor(tmp_path):
 
 
 def test_device_figure_and_drawn_c_n(tmp_path):
+    """C_N is M1's whole Cgd as the extraction has it: the forty fingers at pre_layout 0 from this
+    .ac probe, a second computation of the sizing tool's figure from its tables, plus the drawn
+    gate-drain wiring that the tool adds. The drawn plate holds that sum within 2%; the
+    schematic's pre_layout 1 alone reads about 45% more."""
     figures = run_probe(tmp_path)
     assert figures["vgs_q"] == pytest.approx(0.861, abs=0.01)
-    assert figures["cgd_ff"] == pytest.approx(90.0, rel=0.02)
+    wiring = float(re.search(r"(?m)^\s*y g x (\S+)$", (kit.ROOT / "lib/henbit/size_driver.tcl").read_text())[1])
     side = float(re.search(r"(?m)^set cn_side (\S+)", (kit.ROOT / "cells/sizes.tcl").read_text())[1])
-    assert side * side * CMIM_FF_PER_UM2 == pytest.approx(figures["cgd_ff"], rel=0.02)
+    drawn_ff = side * side * CMIM_FF_PER_UM2 + 4 * side * CMIM_FF_PER_UM_EDGE
+    assert drawn_ff == pytest.approx(figures["cgd_ff"] + 1e15 * wiring, rel=0.02)
+    schematic = run_probe(tmp_path / "schematic", lambda match: match.group(0) + "\n.param pre=1")
+    assert schematic["cgd_ff"] > 1.3 * figures["cgd_ff"]

@@ -1,4 +1,4 @@
-"""cells/sizes.tcl and the hand-written netlists in cells/ carry the same sizes."""
+"""cells/sizes.tcl and the netlists in cells/ carry the same sizes, and transistors are written as drawn."""
 import re
 
 import pytest
@@ -34,9 +34,12 @@ RESISTORS = [("XRS1", "rs"), ("XRS2", "rs"), ("XRB1", "rb"), ("XRB2", "rb"), ("X
 
 @pytest.mark.parametrize("name, key", MOS)
 def test_transistors(name, key):
+    """N fingers are N instances of one finger (ng=1 m=N): the kit's model adds its gate contact
+    resistance once per instance, so one instance of N fingers would carry it N times too much."""
     device = INSTANCES[name]
-    assert device["ng"] == SIZES[f"{key}_nf"]
-    assert device["w"] == pytest.approx(SIZES[f"{key}_wf"] * SIZES[f"{key}_nf"])
+    assert device["ng"] == 1
+    assert device["m"] == SIZES[f"{key}_nf"]
+    assert device["w"] == pytest.approx(SIZES[f"{key}_wf"])
     assert device["l"] == pytest.approx(SIZES[f"{key}_l"])
 
 
@@ -47,14 +50,15 @@ def test_cascodes_at_rated_length():
 def test_replica_is_one_finger_of_m1_under_one_of_m3():
     for name, key in (("XMR", "m1"), ("XMRC", "m3")):
         replica = INSTANCES[name]
-        assert replica["w"] / replica["ng"] == pytest.approx(SIZES[f"{key}_wf"])
+        assert replica["w"] == pytest.approx(SIZES[f"{key}_wf"])
         assert replica["l"] == pytest.approx(SIZES[f"{key}_l"])
-        assert replica["ng"] == SIZES["rep_nf"]
+        assert replica["ng"] == 1
+        assert replica["m"] == SIZES["rep_nf"]
 
 
 def test_follower():
     follower = INSTANCES["XMF"]
-    assert (follower["w"], follower["l"], follower["ng"]) == pytest.approx((SIZES["mf_w"], SIZES["mf_l"], 1))
+    assert (follower["w"], follower["l"], follower["ng"], follower["m"]) == pytest.approx((SIZES["mf_w"], SIZES["mf_l"], 1, 1))
 
 
 def test_decoupling_capacitor():

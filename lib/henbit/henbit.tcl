@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval henbit {
     variable root ""
     variable commands {gmid size trim bench layout signoff}
-    variable built {gmid}
+    variable built {gmid size}
 }
 
 # Bad input: one line on stderr and exit status 2, raised from anywhere below main.
@@ -17,11 +17,26 @@ proc henbit::usage {} {
     return "usage: henbit COMMAND ARGS, COMMAND one of: [join $::henbit::commands {, }]"
 }
 
+# henbit --help: the commands, built or not
+proc henbit::help {} {
+    variable commands
+    variable built
+    set lines [list [usage]]
+    foreach command $commands {
+        lappend lines [format "  %-10s %s" $command [expr {$command in $built ? "henbit $command --help lists its options" : "not built yet"}]]
+    }
+    return [join $lines \n]
+}
+
 proc henbit::main {root argv} {
     variable commands
     variable built
     set henbit::root $root
     set command [lindex $argv 0]
+    if {$command in {-help --help}} {
+        puts [help]
+        return 0
+    }
     set code [catch {
         if {$command eq "" || $command ni $commands} {
             fail [usage]

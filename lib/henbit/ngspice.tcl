@@ -14,17 +14,15 @@ proc henbit::ngspice::cores {} {
     return $count
 }
 
-# A fresh run folder under build/runs, named for its job and this process.
+# The run folder of a job under build/runs, named for the job and this process. start makes it.
 proc henbit::ngspice::folder {name} {
-    set folder [file join $::henbit::root build runs ${name}_[pid]]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    return [file join $::henbit::root build runs ${name}_[pid]]
 }
 
 # Runs each job, a dict of folder, deck (its text) and done (a command that gets the folder, the
-# log and the run's seconds), with at most WORKERS ngspice processes at once. The first failure
-# stops the rest and fails the command.
+# log and the run's seconds), with at most WORKERS ngspice processes at once. A run whose done
+# command succeeds has its folder deleted. The first failure keeps its folder, names it in the
+# error, and stops the rest, whose folders are deleted.
 proc henbit::ngspice::run_all {jobs workers} {
     variable running
     variable queue
@@ -59,16 +57,22 @@ proc henbit::ngspice::run_all {jobs workers} {
 proc henbit::ngspice::start {job} {
     variable running
     variable channels
+    variable failure
     set folder [dict get $job folder]
-    set handle [open [file join $folder deck.sp] w]
-    puts -nonewline $handle [dict get $job deck]
-    close $handle
     set here [pwd]
-    cd $folder
-    set code [catch {open [list |ngspice -b deck.sp 2>@1] r} channel]
+    set code [catch {
+        file delete -force $folder
+        file mkdir $folder
+        set handle [open [file join $folder deck.sp] w]
+        puts -nonewline $handle [dict get $job deck]
+        close $handle
+        cd $folder
+        open [list |ngspice -b deck.sp 2>@1] r
+    } channel]
     cd $here
     if {$code} {
-        henbit::fail "ngspice does not start: $channel"
+        set failure "ngspice does not start in $folder: $channel"
+        return
     }
     fconfigure $channel -blocking 0
     dict set job log ""
@@ -94,20 +98,25 @@ proc henbit::ngspice::collect {channel job} {
     set handle [open [file join $folder ngspice.log] w]
     puts -nonewline $handle $log
     close $handle
-    if {$failure eq ""} {
-        if {$status || [regexp -line {^\s*(Error|ERROR)\M.*$} $log line]} {
-            if {![info exists line]} {
-                set line "exit status [lindex $::errorCode 2]"
-            }
-            set failure "ngspice failed in $folder: [string trim $line]"
-        } elseif {[catch {{*}[dict get $job done] $folder $log \
-                [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]} message options]} {
-            if {[dict get $options -errorcode] ne {HENBIT FAIL}} {
-                set failure "internal error on $folder: $message"
-            } else {
-                set failure $message
-            }
+    if {$failure ne ""} {
+        # Stopped by another job's failure
+        file delete -force $folder
+    } elseif {$status || [regexp -line {^\s*(Error|ERROR)\M.*$} $log line]} {
+        if {![info exists line]} {
+            set line "exit status [lindex $::errorCode 2]"
         }
+        set failure "ngspice failed in $folder: [string trim $line]"
+    } elseif {[catch {{*}[dict get $job done] $folder $log \
+            [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]} message options]} {
+        if {[dict get $options -errorcode] ne {HENBIT FAIL}} {
+            set message "internal error: $message"
+        }
+        if {[string first $folder $message] < 0} {
+            append message " (run folder $folder)"
+        }
+        set failure $message
+    } else {
+        file delete -force $folder
     }
     incr running -1
 }

@@ -8,12 +8,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+TEXT_COLUMNS = {"corner"}
+
+
 def read_table(path):
-    """(header comments, rows as dicts of floats) of a henbit gmid CSV file."""
+    """(header comments, rows as dicts of floats, the corner kept as text) of a henbit gmid CSV file."""
     with open(path) as handle:
         lines = handle.read().split("\n")
     comments = dict(line[2:].split(": ", 1) for line in lines if line.startswith("# ") and ": " in line)
-    rows = [{key: float(value) for key, value in row.items()}
+    rows = [{key: value if key in TEXT_COLUMNS else float(value) for key, value in row.items()}
             for row in csv.DictReader(line for line in lines if line and not line.startswith("#"))]
     return comments, rows
 
@@ -43,8 +46,8 @@ def main():
     for axes in (left, right):
         axes.grid(True, which="both", alpha=0.3)
         axes.legend()
-    figure.suptitle(f"{comments['device']}, {comments['corner']}, VDS {args.vds + 0:g} V, VSB {args.vsb + 0:g} V, "
-                    "from 100 times the current at VGS = 0")
+    figure.suptitle(f"{comments['device']}, {comments['corner']}, pre_layout {comments['pre_layout']}, "
+                    f"VDS {args.vds + 0:g} V, VSB {args.vsb + 0:g} V, from 100 times the current at VGS = 0")
     figure.tight_layout()
     figure.savefig(args.png, dpi=110)
 

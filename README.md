@@ -41,8 +41,10 @@ The tanks are the bench's, ideal inductors with series loss at Q = 10 (benches/t
 
 | command as typed | does |
 |---|---|
-| `make` | set-up (the venv), checks the hand-written netlists, builds the layout from source, then `signoff run signoff/driver.toml` |
-| `make test` | the same set-up and build and the device tables (`make gmid`), then `signoff run signoff/driver.toml` whole with pytest, then prints signoff/pending |
+| `make` | set-up (the venv), sizes the slice (`make netlists`), builds the layout from source, then `signoff run signoff/driver.toml` |
+| `make test` | the same set-up and build, then `signoff run signoff/driver.toml` whole with pytest, then prints signoff/pending |
+| `make netlists` | the device tables that the sizing reads, then `henbit size driver -spec spec/driver.tcl -o build/driver` |
+| `make cells` | copies build/driver over the committed cells/ and benches/tanks.spice, after a change of the sizing |
 
 `make test` fails when pytest fails or when signoff exits non-zero.
 signoff's bench runs take the cores first. With four cores or more, signoff gets all but two (`-j`) and pytest runs beside it on those two; with fewer, pytest runs after signoff.
@@ -102,33 +104,88 @@ The frequency of each least value goes to stderr, on a line that is no figure.
 ## The sizing tool
 
 `bin/henbit` is the sizing tool, in tclsh 8.6 with tcllib's cmdline, csv and json.
-Only `henbit gmid` is built so far; the other sub-commands say so in one line and exit 2.
+`henbit gmid` and `henbit size driver` are built; the other sub-commands say so in one line and exit 2.
+`henbit --help` lists the commands, and `henbit gmid --help` prints the options below with their defaults.
 
 `henbit gmid sg13_hv_nmos -L {0.45 0.6 1.0} -corners {tt ss ff}` sweeps one device of the kit in ngspice and writes one table for each length and corner, `build/gmid/DEVICE_L<L>_<corner>.csv` (for example `sg13_hv_nmos_L0.45_tt.csv`).
-`make gmid` writes the tables of both devices at these lengths and corners, with `-plot`.
+`make gmid` writes the tables of both devices at these lengths and corners, with `-plot`, and those of sg13_hv_nmos again at `-pre_layout 0`.
+It runs as many workers as `nproc` counts; `make gmid JOBS=2` runs two.
 
 | option | default | meaning |
 |---|---|---|
-| `-L` | `{0.45 0.6 1.0}` | gate lengths in um, none below the kit's least (0.45 um nmos, 0.40 um pmos) |
+| `-L` | `{0.45 0.6 1.0}` | gate lengths in um, from the kit's least (0.45 um nmos, 0.40 um pmos) to its longest (10 um) |
 | `-corners` | `{tt ss ff}` | process corners, each at the specification's temperature (tt 27 C, ss 125 C, ff -40 C) |
 | `-temp` | | one temperature in C for every corner instead |
-| `-w`, `-nf` | 10, 1 | finger width in um and fingers |
+| `-w`, `-nf` | 10, 1 | finger width in um (0.30 to 10 um) and fingers |
 | `-vds`, `-vsb` | `{0.3 0.6 1.0 1.5 2.0 2.5 3.0}`, `{0 1 2 3 4}` | magnitudes in V; the pmos gets them negative |
+| `-pre_layout` | 1 | the model's pre_layout, given to every device: 1 is the kit's schematic default, 0 is what Magic's extraction writes on each extracted device |
 | `-jobs` | the cores | workers, each an ngspice process of one thread in its own folder under build/runs |
 | `-o` | build/gmid | where the tables go |
 | `-plot` | | also DEVICE_CORNER.png: gm/ID against ID/W and ft against gm/ID, a curve per L |
+| `-help`, `--help` | | prints the options and exits |
 
-Each table sweeps VGS from 0 to 3.3 V in 10 mV steps at every VDS and VSB; its header names the geometry, corner, temperature, kit and model file.
-The columns are vgs, vds, vsb (V), id_w (A/m), gm_id, gds_id (1/V), ft (Hz), cgg_w, cgd_w, cdd_w (F/m) and vth (V).
-Currents, gm and gds are the drain terminal's, and the capacitances come from an .ac at 10 MHz as Im(Y) / (2 pi f), overlap and junction included.
-A pmos table has negative vgs, vds, vsb and vth, and positive currents.
+Each table sweeps VGS from 0 to 3.3 V in 10 mV steps at every VDS and VSB; its header names the geometry, pre_layout, corner, temperature, kit and model file.
+
+| column | unit | what |
+|---|---|---|
+| corner, l | name, um | where the row comes from |
+| vgs, vds, vsb | V | the bias |
+| id_w | A/m | drain current per width |
+| gm_id, gmb_id, gds_id | 1/V | gm, the body's gmb, and gds, each over the drain current |
+| ft | Hz | gm / (2 pi cgg) |
+| cgg_w, cgs_w, cgd_w | F/m | the gate's current with the gate, the source or the drain driven, per width |
+| cdd_w | F/m | the drain's current with the drain driven, per width |
+| vth, vdsat | V | PSP's vth and vdss |
+
+Currents, gm, gmb and gds are the drain terminal's, and the capacitances come from an .ac at 10 MHz as Im(Y) / (2 pi f), overlap and junction included.
+Each VGS step has three copies of the device, driven at the gate, the drain and the source.
+Driving all four terminals together moves no current, so the current out of the drain with the source driven is gm + gds + gmb, and cgg = cgs + cgd + cgb.
+cgs_w is the Cgs of the input capacitance, Cin = Cgs + Cgd + C_N + A_vM (C_N - Cgd) ("henbit-bias: architecture", section 1.3).
+It is not the source's current with the gate driven, which differs in saturation. At VGS 0.9 V and VDS 1.0 V at tt a finger of 10 um has 14.2 fF of Cgs, while the source's current gives 8.9 fF.
+A pmos table has negative vgs, vds, vsb, vth and vdsat, and positive currents, gm, gmb and gds.
 Deep below threshold the drain's leakage outweighs the channel's current, and gm_id is negative there. It shows where the body effect or the cold of the ff corner holds the channel's current lowest, mostly at VSB of 1 V or more.
 That leakage is the drain junction's, which VGS does not move, and the gate-induced drain leakage, which falls as the gate turns the channel on (an op at one pmos point at tt that printed PSP's igidl and ijd showed this; that probe is not kept).
 In the default tables of the CI run of commit 42ba7fa, 1 to 22% of each table's rows have negative gm_id, all of them at id_w below 1.5e-5 A/m, which is 0.15 nA for a finger of 10 um.
+gmb_id is negative in the same region. In the tables of one `make gmid` run on this machine, 11 to 29% of each table's rows have negative gmb_id, all of them at id_w below 1.5e-5 A/m.
 The capacitance per width depends on the finger count, so a table of one finger overstates Cgd per width for a device of many fingers by about half: 3.7 fF for one finger of 10 um against 101 fF for forty (.ac probes at VGS 0.9 V and VDS 1.0 V at tt, run on 2026-12-20).
 
+A table at pre_layout 0 is named `DEVICE_L<L>_<corner>_pre0.csv` (its plot `DEVICE_CORNER_pre0.png`), so both kinds can sit in one folder.
+At pre_layout 1 the model lengthens the overlap by 10 nm and adds a gate fringe per finger. Magic's extraction writes 0 and extracts part of that coupling from the layout, so the pre_layout 0 tables give Cgd as the extraction has it.
+At VGS 0.9 V and VDS 1.0 V at tt, the tables give a finger of 10 um by 0.45 um 2.1 fF of Cgd at pre_layout 0 and 3.7 fF at 1.
+
 A table is written under a temporary name and moved into place when whole.
-Bad input gets one line on stderr and exit status 2: an unknown device or corner, a length below the kit's least, a list that does not parse, no kit under PDK_ROOT, an ngspice that fails, or fewer points than asked.
+A run that succeeds deletes its folder under build/runs. A run that fails keeps it, and the error names it.
+Bad input gets one line on stderr and exit status 2: an unknown device or corner, a length or width outside the kit's, two lengths that would share a table's name (0.45 and 0.454 um both make L0.45), a corner given twice, a list that does not parse, no kit under PDK_ROOT, an output folder that cannot be made or written, an ngspice that fails, or fewer points than asked.
+
+### The gm/ID lookup
+
+lib/henbit/lookup.tcl reads the tables of one device and corner and interpolates them, as pygmid does for its own tables.
+`henbit::lookup::load sg13_hv_nmos tt` returns a handle; `henbit::lookup::value $t gm_id -l 0.5 -vgs 0.9 -vds 1.5 -vsb 0` interpolates one column at a point, and `henbit::lookup::at $t id_w gm_id 10 -l 0.45 -vds 1.74 -vsb 0` gives one ratio where another takes a value (here ID/W at a gm/ID of 10).
+It interpolates linearly in VGS, VDS and VSB, and in 1/L between the two table lengths around L, with id_w taken as its logarithm.
+A point outside the tables is refused with one line, and so is a point that needs a row where the channel does not conduct (gm_id negative, or a current less than a thousand times that at VGS = 0).
+At L = 0.5 um, between the 0.45 and 0.6 um tables, it reads gm_id within 2% of an op at that length but id_w 3.8% high, where the kit's threshold peaks between the two lengths; tests/test_lookup.py lists that as a miss.
+
+### Sizing the slice
+
+`henbit size driver -spec spec/driver.tcl -o build/driver` sizes the slice from its targets and writes sizes.tcl, drv_core.spice, drv_io.spice, replica.spice and tanks.spice into the -o folder, each opening with a line that names its generator.
+It reads the sg13_hv_nmos tables at both pre_layout values from build/gmid (`-tables` names another folder), which `make netlists` writes first.
+spec/driver.tcl sets each target once, as the specification gives it: f0, flo, fhi, rload, itarget, vdd, vdd_tolerance, q_tank, gain_min, gain_max, op1db_min, stress_max and cin_change_max.
+The sizing notes, section 15, give each step and the design's own choices.
+
+It prints its predictions at tt, ss_hot and ff_cold twice, for the extracted netlist (devices at pre_layout 0 with the drawn slice's wiring) and for the schematic (devices as drawn, at the kit's pre_layout 1, no wiring):
+
+| column | prediction |
+|---|---|
+| `gain_db` | \|S21\|^2 at f0 between 100 ohm ports, both tanks at q_tank |
+| `cin_ff` | Cin per side at small signal, as the pwr bench takes it |
+| `itail_ma` | the drains' current at the replica's nominal feed, itarget / (2 N) into ibias |
+| `op1db_dbm` | output power at the swing where M1 or M3 reaches its vdsat at the drain's trough: the edge of compression, which the slice passes by 1.4 to 2.1 dB before it compresses by 1 dB |
+| `share` | the cascode gate's share of the drain's swing |
+| `m1_v` to `m4_v` | each device's largest drain-source, drain-gate or gate-source voltage 3 dB past the OP1dB drive, when the drain swings to twice vdd less 0.4 V |
+| `avm_gm`, `avm_knee` | the Miller gain from gate to M1's drain as -gm1/gm3, and at the OP1dB swing with the cascode at its knee, where M1's drain follows the drain |
+| `pm_deg` | the neutralisation loop's phase margin ("Efficiency Enhancement Techniques for CMOS RF Power Amplifiers", equations 5.13 to 5.17) with avm_knee; none where the loop gain stays below 1 |
+
+Bad input gets one line on stderr and exit status 2, with nothing written: a missing or garbled spec file, a key that is unknown or missing, a value out of range, f0 outside the band, missing tables, no kit under PDK_ROOT, or an output folder that cannot be written.
 
 ## The power sweep
 
@@ -173,11 +230,12 @@ A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4
 | path | what |
 |---|---|
 | bin/henbit, lib/henbit/ | the sizing tool |
-| cells/*.spice | hand-written SPICE subcircuits: drv_core, drv_io, replica, and the top driver_slice |
-| cells/sizes.tcl | the sizes, read by the layout scripts; tests/test_sizes.py holds it equal to the netlists |
-| layout/*.tcl | Magic Tcl, one script per cell and the top; `make layout` writes build/gds/driver_slice.gds |
+| spec/driver.tcl | the driver's targets, as the specification gives them, for `henbit size driver` |
+| cells/drv_core.spice, drv_io.spice, replica.spice, sizes.tcl | the sizing tool's output, committed; signoff's rebuilt check holds them equal to a fresh run, and tests/test_sizes.py the netlists to the sizes |
+| cells/driver_slice.spice | the top netlist, hand-written; it only connects the subcells |
+| layout/*.tcl | Magic Tcl, one script per cell and the top, reading cells/sizes.tcl; `make layout` writes build/gds/driver_slice.gds |
 | benches/sp.sp | the S-parameter bench; benches/post/sp.py its post script |
-| benches/tanks.spice | the benches' tank inductors |
+| benches/tanks.spice | the benches' tank inductors, the sizing tool's output, committed |
 | benches/cgd.sp, probe_*.sp | the sizing's probes; `make probes CORNER=tt` runs them and judges nothing |
 | signoff/driver.toml | the sign-off configuration; it includes the specification's locked limits |
 | signoff/pending | what is not met or not built yet; CI prints it |
@@ -199,11 +257,11 @@ What exists now:
   twins, OP1dB, Cin change, device stress, spectral lines, AM-PM and efficiency on the extracted slice
   at the three corners, and every row of them is met; the sizing notes give the figures.
 - The fault cn_tripled, which must fail the row k.
-- `henbit gmid`, the sizing tool's device tables.
-- The schematic netlists and the tank file are hand-written. `make netlists` only checks that they are there.
+- `henbit gmid`, the sizing tool's device tables, and the gm/ID lookup that reads them.
+- `henbit size driver`, which sizes the slice from spec/driver.tcl and writes its netlists, sizes and tanks; the committed ones are its output.
 
 Not built yet:
-- The sub-commands of `henbit` other than gmid ("henbit-bias: architecture", section 2).
+- The sub-commands of `henbit` other than gmid and size driver ("henbit-bias: architecture", section 2).
 - The trim, dac, startup and psr benches, the reference, the DAC, the views and the release.
 - K and mu are measured at the one bias point that the ibias port gives, not yet at each DAC code.
 
