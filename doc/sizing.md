@@ -1,7 +1,10 @@
-# Sizing of the driver slice: hand calculation
+# Sizing of the driver slice
 
-Every size in cells/*.spice and cells/sizes.tcl comes from this page.
-The sizes are hand-written for now; `henbit size driver` will compute them later.
+`henbit size driver` computes every size in cells/*.spice, cells/sizes.tcl and benches/tanks.spice
+from the specification's targets in spec/driver.tcl; section 15 says how, with the design's own
+choices and its predictions against the simulated slice. Sections 2 to 10 are the hand calculation
+that the tool now carries out, with the sizes of the hand-drawn slice of commit 3c70484; section 15
+gives the tool's sizes beside them.
 The slice is the large-signal study's raised stack with a tapped-capacitor input (the large-signal
 study record, section 2.6). Section 14 says what changed from the first slice and why.
 
@@ -41,13 +44,16 @@ as the start-up trim will.
 
 - C_N = Cgd of M1, the whole gate-drain capacitance with overlap (architecture section 1.3;
   "Efficiency Enhancement Techniques for CMOS RF Power Amplifiers", section 5.4, equation 5.4).
-- Cgd from an .ac probe (`benches/cgd.sp`): Im(I_g) / (2*pi*f0*V_d) = 90.0 fF at VGS = 0.861 V,
-  VDS = 1.74 V. PSP's own [cgd] at the same point is -8.2 fF (design review DR-1): it is not used.
-- cap_cmim at 1.5 fF/um2: side = sqrt(90.0 / 1.5) = 7.75 um, 90.1 fF. The first slice drew 8.0 um
-  for 97.0 fF at its M1's VDS of 1.17 V; the raised cascode gate lowers Cgd.
-- Least K on the extracted slice against the side of C_N is in section 14. The drawn side holds K
-  at 3.8 or more at every corner and temperature; the neutral point moves with the corner, from
-  about 7.5 um at ss_hot to about 8.5 um at ff_cold.
+- Cgd from an .ac probe: Im(I_g) / (2*pi*f0*V_d). The hand-drawn slice took it from one instance
+  of 40 fingers at the schematic's pre_layout 1, 90.0 fF at VGS = 0.861 V, VDS = 1.74 V, for a side
+  of 7.75 um. PSP's own [cgd] at the same point is -8.2 fF (design review DR-1): it is not used.
+- The tool takes M1's Cgd as the extraction has it (section 15): `benches/cgd.sp` now probes the
+  forty drawn fingers at pre_layout 0, 75.0 fF, and the drawing adds 20.5 fF of gate-drain wiring,
+  95.6 fF in all, for a side of 7.95 um. The first slice drew 8.0 um for 97.0 fF at its M1's VDS of
+  1.17 V; the raised cascode gate lowers Cgd.
+- Least K on the extracted slice against the side of C_N is in section 14. The neutral point moves
+  with the corner, from about 7.5 um at ss_hot to about 8.5 um at ff_cold; 7.95 um holds K at 4.4
+  or more at every corner and temperature (section 11).
 
 ## 4. Cascodes M3/M4
 
@@ -141,26 +147,29 @@ schematic and 1.27 Vs extracted. The output side is the study's section 2.1: R_d
 
 ## 11. Figures on the extracted slice
 
-`signoff run signoff/driver.toml` of `.ci/run` on a clean clone of commit 464a1e3, ending 2026-12-20
-at 12:27: SIGNOFF OPEN, with only the parts not built yet open; lock, drc, lvs and pex pass, and the
-fault cn_tripled is caught. Gain at each corner's own temperature; K, mu and their common-mode twins
-the least over -40, 27 and 125 C; the drains' current at the nominal feed of 100 uA, before the
-benches scale it:
+`signoff run signoff/driver.toml` of `.ci/run` on 2 cores on a clean clone of commit 2da937a, the
+slice on the sizes of `henbit size driver`, ending 2026-12-20 at 20:40: SIGNOFF OPEN, with only the
+parts not built yet open; lock, rebuilt, drc, lvs and pex pass, and the fault cn_tripled is
+caught. Gain at each corner's own temperature; K, mu and their common-mode twins the least over
+-40, 27 and 125 C; the drains' current at the nominal feed of 100 uA, before the benches scale it:
 
 | corner | gain_db | k_min | mu_min | kcm_min | mucm_min | iq_unscaled_ma |
 |---|---|---|---|---|---|---|
-| tt | 16.63 | 7.96 | 1.040 | 1.78 | 1.040 | 7.93 |
-| ss_hot | 14.61 | 14.98 | 1.036 | 1.86 | 1.036 | 7.93 |
-| ff_cold | 17.54 | 3.83 | 1.044 | 1.82 | 1.044 | 7.98 |
+| tt | 16.67 | 41.1 | 1.040 | 1.77 | 1.040 | 7.93 |
+| ss_hot | 14.65 | 4.40 | 1.036 | 1.86 | 1.036 | 7.93 |
+| ff_cold | 17.56 | 5.37 | 1.044 | 1.81 | 1.044 | 7.97 |
 
 - gain (12 to 20 dB), k, mu, k_common_mode and mu_common_mode (each at least 1) are met at every
-  corner and temperature. Gain has 2.6 dB to the window's floor at ss_hot and 2.5 dB to its top at
+  corner and temperature. Gain has 2.6 dB to the window's floor at ss_hot and 2.4 dB to its top at
   ff_cold.
-- The least K lies at ff_cold, -40 C, at 2.0 GHz; the least kcm at tt, -40 C, at 1.66 GHz. The
+- The least K lies at ss_hot, -40 C, at 2.4 GHz; the least kcm at tt, -40 C, at 1.59 GHz. The
   least mu lies at 0.1 GHz at every point, where the output is nearly lossless; Rt sets it.
 - K and mu are measured at the one bias that the ibias port gives (8 mA); per code 0 to 31 they
   arrive with the DAC.
-- Area: 9151 um2 (103 um x 88 um), against 12592 um2 for the first slice.
+- Area: 9161 um2, against 12592 um2 for the first slice.
+- The hand-drawn slice of commit 464a1e3 read 16.63, 14.61 and 17.54 dB and least K of 7.96, 14.98
+  and 3.83 in its CI run ending 2026-12-20 at 12:27: C_N at 7.95 um sits nearer the neutral point
+  than 7.75 um at ff_cold.
 
 ## 12. Large-signal figures on the extracted slice
 
@@ -168,19 +177,19 @@ The pwr bench (section 13) in the same signoff run:
 
 | corner | op1db_dbm | OP1dB drive (dBm) | cin_change_pct | ampm_deg | vds_peak_v | M1's peak (V) | vdb_peak_v | spur_dbc | drain_eff_pct | itail at OP1dB (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.78 | -5.85 | 1.37 | 0.66 | 3.18 | 2.84 | 6.01 | -104.9 | 23.5 | 11.80 |
-| ss_hot | 9.10 | -4.51 | 0.94 | 2.65 | 2.86 | 2.51 | 5.35 | -106.1 | 21.3 | 11.72 |
-| ff_cold | 9.52 | -7.02 | 0.82 | 2.84 | 3.42 | 3.16 | 6.58 | -102.6 | 21.9 | 11.31 |
+| tt | 9.69 | -5.98 | 1.20 | 0.54 | 3.17 | 2.84 | 6.01 | -105.0 | 23.2 | 11.73 |
+| ss_hot | 8.97 | -4.67 | 0.76 | 2.45 | 2.85 | 2.51 | 5.34 | -106.3 | 20.9 | 11.64 |
+| ff_cold | 9.48 | -7.09 | 0.73 | 3.16 | 3.41 | 3.17 | 6.58 | -102.4 | 21.7 | 11.27 |
 
-- OP1dB is +9.10 dBm or more, 1.10 dB over the specification's +8 dBm at ss_hot.
-- Device stress is 3.42 V at most, against 3.6 V: M3's drain-source peak at ff_cold, with M1 at
-  3.16 V beside it. The drains' peak against the substrate, 6.58 V, lies far below the kit's 12 V.
-- Cin changes by 1.37% at most (limit 15%), and the stretch row ampm is met, 2.84 degrees at most.
-- No spectral line between the harmonics rises above -102.6 dBc on any output or drain up to 3 dB
+- OP1dB is +8.97 dBm or more, 0.97 dB over the specification's +8 dBm at ss_hot.
+- Device stress is 3.41 V at most, against 3.6 V: M3's drain-source peak at ff_cold, with M1 at
+  3.17 V beside it. The drains' peak against the substrate, 6.58 V, lies far below the kit's 12 V.
+- Cin changes by 1.20% at most (limit 15%), and the stretch row ampm is met, 3.16 degrees at most.
+- No spectral line between the harmonics rises above -102.4 dBc on any output or drain up to 3 dB
   past the OP1dB drive (limit -60 dBc), and the gain never rises above its small-signal value.
-- The drains' average current rises from 8 mA to 11.3 to 11.8 mA at the OP1dB drive, as section 1.1
+- The drains' average current rises from 8 mA to 11.3 to 11.7 mA at the OP1dB drive, as section 1.1
   of "henbit-bias: architecture" expects of the replica bias.
-- A second computation agrees: the first level's gain (16.63, 14.60 and 17.54 dB) is the sp bench's
+- A second computation agrees: the first level's gain (16.67, 14.64 and 17.57 dB) is the sp bench's
   gain_db within 0.01 dB.
 
 ## 13. The power sweep: drive list, settling and time step
@@ -229,6 +238,10 @@ and pytest no longer runs the whole deck again:
 |---|---|---|---|---|
 | 2 (`taskset -c 0,1`) | 2604 s | 1841 s | 281 s, after | 16 s |
 | 8 | 1251 s | 977 s | 301 s, beside | 22 s |
+
+With the sizing tool (commit 2da937a), `make netlists` first writes the twelve tables that the tool
+reads, and pytest gains the tool's tests: `.ci/run` took 2326 s on 2 cores (spec group 1460 s,
+pytest 335 s after signoff and 29 s for its run's tests) and 1128 s on 8 (spec group 820 s).
 
 Other simulations ran on the machine during both, on its other six cores during the 2-core run
 and beside the 8-core run.
@@ -295,3 +308,76 @@ the largest line sat at 0.9375 f0, the carrier's neighbour; with the default sol
 the same windows reads below -120 dBc. A 4-cycle window has its bins f0/4 apart, so 0.75 f0 is the
 carrier's neighbour there: the line was the solution's cycle-to-cycle noise leaking into it, not an
 oscillation, which would keep its frequency and level as the window grows and the solver changes.
+
+## 15. The sizing tool
+
+`henbit size driver -spec spec/driver.tcl -o build/driver` now carries out sections 2 to 9 and
+writes the netlists, sizes.tcl and tanks.spice; the committed ones in cells/ and benches/ are its
+output. It reads the sg13_hv_nmos tables of `henbit gmid` at 0.45 and 0.6 um through the gm/ID
+lookup, at pre_layout 1 for the schematic and at pre_layout 0 for the extracted slice, which
+Magic writes on every extracted device.
+
+The tool models the extracted slice as a differential half-circuit at f0: the devices' gm, gds,
+gmb and capacitances from the tables at each corner's quiescent point, the kit's rppd and
+cap_cmim formulas (held to ngspice within 1% by tests/test_size_driver.py), and the drawn slice's
+wiring capacitance between its nets, read off the extracted netlist of the signoff run of commit
+e4fead5 (inp to x1 20.5 fF, outp to x1 21.9 fF, c1 to outp 17.7 fF, inp to vss and vb 59.6 fF
+and ten smaller ones). The drawn fingers share their diffusions, 0.19 um against the 0.34 um that
+the kit's model gives a lone finger, so the tool takes the difference of their drain junctions
+from the model card's junction parameters: 31 fF less on each drain, 46 fF less on x. A test
+holds the wiring table to each new extraction within 5% or 0.5 fF.
+
+Each step, with the design's own choices:
+
+| size | how | the design's choice |
+|---|---|---|
+| M1, M2 | gm/ID at tt gives the current density; 4 mA over it in whole fingers of the kit's widest finger (10 um) at its least length | gm/ID 7.3 /V, moderate inversion, where the first slice's width sweep peaked (section 2) |
+| M3, M4 | one finger under each M1 finger, at 0.6 um where the kit rates VGS at 3.3 V | finger 0.75 of M1's |
+| Rdt, Rdb | vcas as a ratio of vdd, the divider's Thevenin resistance | 0.928 vdd, 1.02 kohm |
+| C_N | M1's Cgd at pre_layout 0 (75.1 fF; benches/cgd.sp reads 75.0 fF) plus the inp to x1 wiring (20.5 fF), 95.6 fF, from the Cin equation of "henbit-bias: architecture", section 1.3 | |
+| Cb | the least share of the drain's swing on the cascode gate that holds every device at stress_max less a margin at the ff_cold peak, where the drain swings to twice vdd less 0.4 V; Cb gives that share at ff_cold | margin 0.2 V: the peak model read the drawn slice's ff_cold peak within 0.02 V (3.40 V against 3.42 V) |
+| C1 | the lift R' whose swing at the edge of the ss_hot trough gives op1db_min less an allowance; the edge is where M1 or M3 reaches its vdsat while the stack carries the quiescent current and the fundamental | allowance 0.3 dB: the drawn slice compressed 1.39 dB past its edge (9.10 dBm against 7.71 dBm at ss_hot) |
+| l_out, l_in | resonate the drain node (tanks out, gates at AC ground) and the gate node (source behind Cs, output tank in) at f0 at tt | |
+| Rb | the gain at ff_cold by the model at gain_max less a margin | margin 1.8 dB: the model read the drawn slice 0.67 dB high at ff_cold |
+| Cs | the source's half seen as (1 + Q^2) times itself at the gate | Q = 3 |
+| Rs, Rt, Rc, Rcm, Cdec, the follower and Rf | kept from sections 7 to 9 | |
+
+The sizes against the hand-drawn slice of commit 3c70484, which the drawing now follows:
+
+| size | hand | tool |
+|---|---|---|
+| C_N side | 7.75 um | 7.95 um |
+| Cs side | 20.0 um | 20.05 um |
+| Rb | 3.0 squares | 2.8 squares |
+| Rdb | 54.9 um | 54.55 um |
+| Cb side | 10.5 um | 10.35 um |
+| C1 side | 19.3 um | 19.2 um |
+| l_out, l_in | 12.013 nH, 6.098 nH | 12.130 nH, 6.101 nH |
+| M1 to M4 | one instance of 40 fingers | 40 instances of one finger (`ng=1 m=40`) |
+
+M1 to M4 are now written as drawn. The kit's model adds its gate contact resistance of 35 ohm once
+per instance, so the single instance of 40 fingers carried 35.9 ohm of gate resistance where the
+drawn device has about 1.2 ohm.
+
+The tool's predictions against the slice. "Extracted" is signoff's run of section 11 (gain from the
+sp bench, Cin per side from the pwr bench's first level); "schematic" is the sp bench and one level
+of the pwr bench at -35 dBm on cells/driver_slice.spice, as tests/test_size_driver.py runs them,
+on the same clone on 2026-12-20. The tool reads both within 0.6 dB and 3%, against the
+specification's proof of 2 dB and 20%:
+
+| corner | gain predicted / extracted (dB) | Cin predicted / extracted (fF) | gain predicted / schematic (dB) | Cin predicted / schematic (fF) |
+|---|---|---|---|---|
+| tt | 17.26 / 16.67 | 810 / 802 | 13.68 / 13.16 | 986 / 965 |
+| ss_hot | 15.17 / 14.65 | 768 / 765 | 11.99 / 11.47 | 902 / 887 |
+| ff_cold | 18.19 / 17.56 | 871 / 860 | 14.24 / 13.69 | 1104 / 1079 |
+
+The schematic sits 3.2 to 3.9 dB below the extracted slice and carries 120 to 220 fF more gate
+capacitance. Its devices keep the kit's schematic default, pre_layout = 1, which adds an overlap
+and fringe estimate: M1's Cgd reads 138.6 fF there against 75.0 fF at pre_layout 0
+(benches/cgd.sp at tt), and Magic's extraction adds back only 20.5 fF of gate-drain wiring. C_N
+is tuned to the extracted Cgd, so on the schematic the pair is under-neutralised and its gate
+loads the tapped input more. Signoff judges the extracted slice, and the tool predicts both.
+
+The tool's other figures against the same run: the peak model gives M3 3.40 V at ff_cold where the
+pwr bench reads 3.41 V, and its OP1dB at the trough's edge lies 2.05, 1.27 and 1.89 dB below the
+simulated OP1dB at tt, ss_hot and ff_cold. tests/test_size_driver.py holds these too.

@@ -1,0 +1,284 @@
+# The bias reference: design record
+
+The reference `bias_ref` (cells/bias_ref.spice) feeds the replica's `ibias` node with the slice's full-scale current.
+It is a beta multiplier on rppd whose current rises with temperature, plus a term on rppd that falls with it, summed, trimmed by four binary bits and mirrored out of a PMOS current source.
+It is drawn at schematic level only. Its place in the slice is in "henbit-bias: architecture", section 1.4.
+Devices are named here as in the netlist, without the leading X.
+
+Every figure below comes from a probe deck in benches/ run on 2026-12-20, unless a line says otherwise, with the schematic of the slice (cells/driver_slice.spice) and the bench's tanks, the reference's output driving the slice's `ibias` port.
+The tail current is the sum through both drain tank inductors, as the sp bench takes it.
+The nine points are the specification's three corners, each at -40, 27 and 125 C.
+
+## 1. The circuit
+
+| port | what |
+|---|---|
+| `vdd`, `vss` | supply and ground |
+| `trim0` to `trim3` | trim bits, logic levels at vss or vdd, `trim3` the most significant |
+| `iout` | the output, a PMOS current source from vdd into the replica's `ibias` node |
+
+The reference has six parts.
+
+| part | devices | what it does |
+|---|---|---|
+| core | MN1, MN2 (K = 8) with their cascodes MN1C, MN2C, MP1, MP2, Rs | a beta multiplier in weak to moderate inversion, whose current rises with temperature |
+| complementary term | MH, MB, MA, MF, R2 | MA's source-gate voltage across R2, a current that falls with temperature |
+| proportional term | MC | 5/4 of the core's current |
+| sum and trim | MS, MT, MT0 to MT3, switches WT, WT0 to WT3 | the two terms add in the diode MS, and 28 units plus 1, 2, 4 and 8 switched units mirror the sum into the master |
+| output mirror | MM (6 fingers), MO (60 fingers) | ratio 10 from the master to `iout` |
+| start-up and zero state | SU1 to SU4, SD, ST, CP, CN, LP, LN | starts the core from zero, and keeps it at zero when the start-up device is missing |
+
+In normal operation the core runs at about 2.3 uA, the sum at 7.2 uA, the master at 10 uA and the output at 100 uA.
+At code c the master carries the sum times (28 + c)/26, so the output rises linearly with the code.
+The complementary stage takes its supply through MH, whose gate is the core's PMOS gate line, so the whole reference carries nothing while the core is off.
+
+### Start-up
+
+The start-up circuit is DC-coupled ("henbit-bias: architecture", section 1.4, and "Design review of the plan", second review, R2-4).
+A stack of four long PMOS devices pulls the node `sense` towards vdd, and SD, a copy of MN1 at twice its width, pulls it down once the core runs.
+While the core carries no current, `sense` sits near vdd and ST passes current from the PMOS gate line into the NMOS cascode line, which turns both mirrors on.
+Once the core runs, `sense` falls to 5 to 11 mV and ST's gate sits more than a volt below its source, so it is off.
+It conducts whenever the core's current is zero, whatever the ramp.
+
+A beta multiplier's loop gain at zero current is K, so its zero state is not stable by itself.
+In the sizing runs, before CP, CN, LP and LN were added, off-state leakage at 125 C and the kick of the 1 us ramp started the core within 8 to 62 us with no start-up device at all. The fault startup_removed would then have passed at those points.
+We hold the zero state in two ways. CP (2.4 pF) ties the PMOS gate line to vdd and CN ties the NMOS cascode line to vss, so a ramp leaves little gate drive behind. LP and LN, two wide devices held off, out-leak MN2 and MP1, so leakage alone pulls the gate lines back to their rails.
+
+## 2. Why this circuit
+
+A bare beta multiplier spreads too far ("Design review of the plan", DR-4).
+In weak inversion its current is UT ln K / Rs, which goes with T/R.
+From ss at -40 C (rppd at 286 ohm per square) to ff at 125 C (234 ohm per square) that is 398/233 times 286/234, or 2.09.
+The core alone spans 1.73 to 3.36 uA over the nine points (1.94 times), with no margin below the 2x target.
+We cut the spread with a complementary-TC term on rppd rather than by deeper weak inversion, which cannot go below the T/R spread.
+MA's source-gate voltage falls about 1.1 mV/K, so VSG/R2 falls with temperature while the core's current rises.
+Both terms are currents through rppd, so both move with R alike. The slow corner's higher threshold raises VSG where its higher sheet resistance lowers the current, so the two partly cancel.
+The sum spans 6.76 to 7.75 uA (1.15 times), and the tail at code 8 spans 7.565 to 8.864 mA (1.17 times).
+
+The trim is linear, by units, because units keep each step a ratio of device counts that layout can match.
+A trim of R in the core would move the two terms apart and change the temperature balance with the code.
+It sits before the output mirror so that the output stays one plain ratio, which a common centroid can match and which the fault mirror_half_width can halve.
+
+## 3. Hand calculation
+
+The rppd unit is 0.5 um by 20 um. At 260 ohm per square with its two heads it is 10.3 kohm at tt, 27 C (9.28 at bcs, 11.31 at wcs).
+Rs is three units, 30.9 kohm, and R2 fifteen units, 154 kohm.
+
+| quantity | by hand | op (benches/probe_bias_op.sp, tt, 27 C, code 8) |
+|---|---|---|
+| voltage across Rs | UT ln 8 = 25.85 mV x 2.079 = 53.8 mV in weak inversion | 72.4 mV |
+| core current | 53.8 mV / 30.9 kohm = 1.74 uA | 2.34 uA |
+| complementary term | VSG(MA) / R2 = 0.662 V / 154 kohm = 4.29 uA | 4.29 uA |
+| proportional term | 5/4 x 2.34 uA = 2.93 uA | 2.94 uA |
+| sum | 7.23 uA | 7.23 uA |
+| master | 7.23 uA x 36/26 = 10.0 uA | 10.14 uA |
+| output | 10 x 10.0 uA = 100 uA | 101.8 uA |
+
+MN1 sits 27 to 44 mV above its threshold (op probe), in moderate inversion, where the gate-source difference of a 1:8 pair is larger than UT ln K. That is why the core runs 35% above the weak-inversion figure.
+The master runs 1.3% above the hand figure because the trim units' drains sit at about 2 V under their switches and the diode MS at 0.84 V.
+
+The temperature balance, at tt from -40 to 125 C, from the op probe:
+
+| term | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| proportional (uA) | 2.421 | 2.941 | 3.736 |
+| complementary (uA) | 4.758 | 4.289 | 3.464 |
+| VSG of MA (V) | 0.7285 | 0.6624 | 0.5451 |
+| sum (uA) | 7.178 | 7.230 | 7.200 |
+
+By hand, the two slopes cancel when R2 = (change of VSG) / (change of the proportional term) = 0.1834 V / 1.315 uA = 139 kohm, 13.5 units.
+The sizing runs tried 14, 15 and 16 units. 15 came closest to equal sums at -40 and 125 C, since rppd's own +170 ppm/K and the bias of MA also move.
+
+The trim's steps follow from the unit counts. From code c to c + 1 the current grows by 1/(28 + c), from 3.57% at code 0 to 2.38% at code 14.
+The span from code 0 to 15 is 43/28 = 1.54, that is 0.778 to 1.194 of code 8.
+
+## 4. Sizes and the rule that sets each
+
+Every transistor is written as `ng=1 m=N`, and every rppd is one 0.5 um by 20 um unit with b=0, so the layout can place units in common centroids.
+
+| device | size | rule |
+|---|---|---|
+| MN1 | 4 x 10/4 um | about 0.23 uA per square at the core current, weak to moderate inversion. L = 4 um, because in the sizing runs the core's current moved 8.3 %/V with vdd at L = 1 um, 2.3 %/V at 4 um and 0.35 %/V with the cascodes |
+| MN2 | 32 x 10/4 um | K = 8 times MN1. ln K puts about 70 mV across Rs, far above the pair's offset |
+| MN1C, MN2C | 4 and 32 x 10/1 um | stacked diode cascodes, so MN2's drain sits where MN1's does. The NMOS stack (1.07 to 1.54 V) and the PMOS diode (0.66 to 0.87 V) fit under 3.035 V |
+| MP1, MP2 | 4 x 10/5 um each | 1:1, long for their output resistance |
+| Rs | 3 units, 30.9 kohm | the core current from the voltage across Rs at the op, 72 mV |
+| MB | 4 x 10/4 um | MN1's copy, so MA is biased at the core current |
+| MA | 4 x 10/1 um | weak inversion, so VSG has the steepest fall with temperature |
+| R2 | 15 units, 154 kohm | equal sums at -40 and 125 C at tt (section 3) |
+| MF | 1 x 10/1 um | the follower that holds VSG(MA) across R2. Its own VSG does not enter the current |
+| MH | 4 x 10/1 um | passes the 6.3 to 6.8 uA of the complementary stage with 31 to 35 mV of drop (op probe) |
+| MC | 5 x 10/5 um | 5/4 of the core current, with R2 the temperature balance |
+| MS | 26 units of 1/10 um | sets full scale, 100 uA at code 8 at tt, 27 C |
+| MT, MT0 to MT3 | 28, 1, 2, 4, 8 units of 1/10 um | worst step 1/28 = 3.6% against the 5% aim, span 1.54 against the 1.17 spread and the mismatch. W/L 0.1 keeps the units out of weak inversion for matching, L = 10 um for their output resistance |
+| WT, WT0 to WT3 | one 1/0.6 um switch per unit | each unit sees the same drain, the base group's switches held on. L = 0.6 um, where the kit rates the gate ("henbit-bias: architecture", section 1.2.1) |
+| MM | 6 x 10/1 um | master at a tenth of the output, to keep the reference's own supply near 25 uA |
+| MO | 60 x 10/1 um | headroom first. Each finger carries 1.7 uA, the density of a W/L of 19 at the DAC unit's 3.23 uA ("Design review of the plan", review of the DAC, D-4). L = 1 um |
+| CP, CN | 40 x 40 um cap_cmim, 2.4 pF | keep the gate lines at their rails during a 1 us ramp without the start-up device |
+| LP, LN | 32 x 10/1 um each, held off | off-state current above MN2's (32 x 10/4 um) and MP1's at 125 C |
+| SU1 to SU4 | 0.3/10 um each, in series | a pull-up of 0.47 to 1.15 uA (op probe) |
+| SD | 8 x 10/4 um | twice MN1, pulls `sense` low against the pull-up at every point |
+| ST | 0.3/2 um | the start-up device |
+
+## 5. Trim table at nine points
+
+benches/probe_bias_trim.sp, one dc sweep over the codes at each point. Each cell gives the tail current in mA and the step from the code below in %.
+The decode of the 16 codes from one swept source was right at every code and point (decode_errors 0). With bit 0 wired to bit 1's expression the same deck counts 8 errors a point.
+
+| code | tt, -40 C | tt, 27 C | tt, 125 C | ss_hot, -40 C | ss_hot, 27 C | ss_hot, 125 C | ff_cold, -40 C | ff_cold, 27 C | ff_cold, 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 6.337 | 6.370 | 6.337 | 5.928 | 5.947 | 5.897 | 6.900 | 6.926 | 6.903 |
+| 1 | 6.562 / 3.54 | 6.596 / 3.54 | 6.562 / 3.54 | 6.138 / 3.55 | 6.158 / 3.55 | 6.106 / 3.54 | 7.139 / 3.46 | 7.168 / 3.49 | 7.145 / 3.51 |
+| 2 | 6.786 / 3.42 | 6.822 / 3.42 | 6.786 / 3.42 | 6.348 / 3.43 | 6.369 / 3.42 | 6.314 / 3.42 | 7.378 / 3.35 | 7.410 / 3.38 | 7.387 / 3.39 |
+| 3 | 7.011 / 3.31 | 7.047 / 3.31 | 7.010 / 3.30 | 6.559 / 3.31 | 6.580 / 3.31 | 6.523 / 3.31 | 7.617 / 3.24 | 7.652 / 3.27 | 7.629 / 3.28 |
+| 4 | 7.235 / 3.20 | 7.273 / 3.20 | 7.235 / 3.20 | 6.769 / 3.21 | 6.791 / 3.20 | 6.732 / 3.20 | 7.856 / 3.14 | 7.895 / 3.16 | 7.871 / 3.17 |
+| 5 | 7.459 / 3.10 | 7.498 / 3.10 | 7.459 / 3.10 | 6.979 / 3.11 | 7.002 / 3.10 | 6.940 / 3.10 | 8.096 / 3.05 | 8.137 / 3.07 | 8.113 / 3.08 |
+| 6 | 7.683 / 3.01 | 7.724 / 3.01 | 7.683 / 3.00 | 7.189 / 3.01 | 7.212 / 3.01 | 7.149 / 3.00 | 8.335 / 2.96 | 8.379 / 2.98 | 8.355 / 2.98 |
+| 7 | 7.908 / 2.92 | 7.949 / 2.92 | 7.907 / 2.92 | 7.399 / 2.92 | 7.423 / 2.92 | 7.357 / 2.92 | 8.575 / 2.87 | 8.621 / 2.89 | 8.597 / 2.90 |
+| 8 | 8.132 / 2.83 | 8.174 / 2.83 | 8.131 / 2.83 | 7.609 / 2.84 | 7.634 / 2.84 | 7.565 / 2.83 | 8.814 / 2.79 | 8.864 / 2.81 | 8.839 / 2.82 |
+| 9 | 8.356 / 2.76 | 8.400 / 2.76 | 8.355 / 2.75 | 7.819 / 2.76 | 7.844 / 2.76 | 7.774 / 2.75 | 9.054 / 2.72 | 9.106 / 2.73 | 9.081 / 2.74 |
+| 10 | 8.580 / 2.68 | 8.625 / 2.68 | 8.579 / 2.68 | 8.029 / 2.69 | 8.055 / 2.68 | 7.982 / 2.68 | 9.294 / 2.65 | 9.348 / 2.66 | 9.324 / 2.67 |
+| 11 | 8.804 / 2.61 | 8.850 / 2.61 | 8.802 / 2.61 | 8.239 / 2.61 | 8.265 / 2.61 | 8.190 / 2.61 | 9.534 / 2.58 | 9.591 / 2.59 | 9.566 / 2.60 |
+| 12 | 9.028 / 2.54 | 9.075 / 2.54 | 9.026 / 2.54 | 8.449 / 2.55 | 8.476 / 2.55 | 8.398 / 2.54 | 9.773 / 2.52 | 9.833 / 2.53 | 9.808 / 2.53 |
+| 13 | 9.252 / 2.48 | 9.300 / 2.48 | 9.250 / 2.48 | 8.659 / 2.48 | 8.686 / 2.48 | 8.606 / 2.48 | 10.013 / 2.45 | 10.075 / 2.46 | 10.050 / 2.47 |
+| 14 | 9.476 / 2.42 | 9.525 / 2.42 | 9.474 / 2.42 | 8.869 / 2.42 | 8.896 / 2.42 | 8.813 / 2.41 | 10.253 / 2.40 | 10.318 / 2.41 | 10.292 / 2.41 |
+| 15 | 9.699 / 2.36 | 9.750 / 2.36 | 9.697 / 2.36 | 9.078 / 2.37 | 9.106 / 2.36 | 9.021 / 2.36 | 10.493 / 2.34 | 10.560 / 2.35 | 10.534 / 2.35 |
+
+The same run, point by point. The code found is the one nearest 8 mA.
+
+| | tt, -40 C | tt, 27 C | tt, 125 C | ss_hot, -40 C | ss_hot, 27 C | ss_hot, 125 C | ff_cold, -40 C | ff_cold, 27 C | ff_cold, 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| output at code 8 (uA) | 101.3 | 101.8 | 101.4 | 94.9 | 95.3 | 94.4 | 109.0 | 110.0 | 109.9 |
+| code found | 7 | 7 | 7 | 10 | 10 | 10 | 5 | 4 | 5 |
+| tail at that code (mA) | 7.908 | 7.949 | 7.907 | 8.029 | 8.055 | 7.982 | 8.096 | 7.895 | 8.113 |
+| reference's own supply at code 8 (uA) | 24.1 | 25.3 | 26.9 | 22.3 | 23.4 | 24.8 | 26.3 | 27.6 | 29.5 |
+
+Every point trims to within 1.4% of 8 mA, inside the 3% that we keep for the reference.
+The worst step is 3.55% and every step is positive.
+Holding the code found at one temperature while the die goes to the other two (the stretch row itail_drift) gives 7.907 to 7.949 mA at tt, 7.982 to 8.055 mA at ss_hot and 7.856 to 8.137 mA at ff_cold.
+
+### The fault mirror_half_width
+
+We ran the same deck on two copies of the cell, each with one device of the output mirror at half its fingers.
+
+| copy | tail current over all codes and points (mA) |
+|---|---|
+| MO at 30 fingers | 2.960 to 5.345 |
+| MM at 3 fingers | 11.71 to 20.96 |
+
+Either copy leaves every point outside 7.6 to 8.4 mA at every code, because the span of 1.54 cannot make up a factor of 2.
+
+## 6. Start-up
+
+benches/probe_bias_startup.sp, code 8. VDD ramps from 0 V and every node starts at 0 V, with the ramp's end plus 100 us simulated.
+The time is from VDD reaching 90% until the tail current enters and stays within 2% of its op value at the same point. Entering the band before VDD reaches 90% counts as 0 us.
+
+| point | op tail (mA) | 1 us ramp (us) | peak after 90% (mA) | 10 ms ramp (us) |
+|---|---|---|---|---|
+| tt, -40 C | 8.132 | 1.69 | 16.2 | 0 |
+| tt, 27 C | 8.174 | 1.71 | 14.1 | 0 |
+| tt, 125 C | 8.131 | 1.18 | 10.4 | 0 |
+| ss_hot, -40 C | 7.609 | 1.71 | 12.1 | 0 |
+| ss_hot, 27 C | 7.634 | 1.64 | 11.5 | 0 |
+| ss_hot, 125 C | 7.565 | 0.91 | 9.3 | 1.03 |
+| ff_cold, -40 C | 8.814 | 1.47 | 17.9 | 0 |
+| ff_cold, 27 C | 8.864 | 1.50 | 15.4 | 0 |
+| ff_cold, 125 C | 8.839 | 1.11 | 11.0 | 0 |
+
+With the 10 ms ramp the reference follows the supply and is inside the band 270 to 850 us before VDD reaches 90%, except at ss_hot, 125 C.
+After the 1 us ramp the tail overshoots to as much as twice its op value before it settles.
+In operation ST carries at most 1.3e-16 nA (ff_cold, 125 C), and LN and LP at most 3.5 and 6.3 nA there, 0.1% and 0.2% of the core's 3.36 uA.
+
+The copy with ST taken out, the tail current at the end of each run:
+
+| point | 1 us ramp (uA) | 10 ms ramp (uA) |
+|---|---|---|
+| tt, -40 C | 0.019 | 0.011 |
+| tt, 27 C | 0.19 | 0.076 |
+| tt, 125 C | 10.0 | 3.0 |
+| ss_hot, -40 C | 0.015 | 0.006 |
+| ss_hot, 27 C | 0.042 | 0.042 |
+| ss_hot, 125 C | 3.3 | 1.4 |
+| ff_cold, -40 C | 0.033 | 0.055 |
+| ff_cold, 27 C | 0.65 | 0.35 |
+| ff_cold, 125 C | 24.0 | 7.2 |
+
+It stays below 0.3% of the op current at every point with both ramps, so it never settles.
+At ff_cold, 125 C with the 1 us ramp, a run that printed the current every 10 to 20 us (not kept) read 50 uA at 2 us and 24 uA at 100 us, with both gate lines drifting back towards their rails.
+In this copy the op at tt, 125 C found the reference at zero current. The deck then prints no settled value, since a settled value taken from that op would pass a reference that never starts.
+
+## 7. Supply rejection and the output's headroom
+
+benches/probe_bias_psr.sp finds the code nearest 8 mA, then takes an op at vdd, vdd - 0.1 V and vdd + 0.1 V.
+The change is per volt, from vdd - 0.1 V to vdd + 0.1 V, over the current at vdd.
+
+| point | output (%/V) | tail (%/V) |
+|---|---|---|
+| tt, -40 C | 2.70 | 3.35 |
+| tt, 27 C | 2.54 | 3.09 |
+| tt, 125 C | 2.41 | 2.88 |
+| ss_hot, -40 C | 3.04 | 3.43 |
+| ss_hot, 27 C | 2.97 | 3.32 |
+| ss_hot, 125 C | 3.12 | 3.42 |
+| ff_cold, -40 C | 2.70 | 8.02 |
+| ff_cold, 27 C | 2.54 | 6.03 |
+| ff_cold, 125 C | 2.47 | 4.51 |
+
+The tail moves more than the output at ff_cold because the replica itself does there. Fed from an ideal 100 uA, the slice alone gave 5.4 %/V at ff, -40 C and 0.56 %/V at tt, 27 C (a probe that was not kept).
+MO's source-drain voltage follows vdd one for one. In a sizing run at tt, 27 C with the output into a fixed node, against one into a node that followed vdd, its channel-length modulation made up about 1.5 %/V of 2.5 %/V.
+
+The headroom at ss_hot, 125 C, code 10:
+
+| quantity | value | deck |
+|---|---|---|
+| MO's source-drain voltage at vdd - 0.1 V | 0.414 V | benches/probe_bias_psr.sp |
+| PSP's saturation voltage of MO there | 0.164 V | benches/probe_bias_psr.sp |
+| knee, within 2% of the current at the node's 0.515 V | 0.192 V | benches/probe_bias_knee.sp |
+| knee, within 1% | 0.255 V | benches/probe_bias_knee.sp |
+
+MO keeps 0.22 V above its 2% knee at vdd - 0.1 V, against the 50 mV asked for.
+
+## 8. Mismatch
+
+benches/probe_bias_mc.sp, 40 samples from seed 7 with the kit's mismatch sections, every device of the slice and the reference drawing its own sample. At ss_hot and ff_cold we swapped in those corners' mismatch sections and set the temperature to the corner's own.
+
+| corner | output at code 8, mean (uA) | its sigma (%) | tail at code 8, sigma (%) | codes found | trimmed tail (mA) |
+|---|---|---|---|---|---|
+| tt, 27 C | 101.9 | 1.35 | 3.42 | 5 to 11 | 7.897 to 8.114 |
+| ss_hot, 125 C | 94.5 | 1.18 | 2.53 | 9 to 13 | 7.896 to 8.098 |
+| ff_cold, -40 C | 109.1 | 1.53 | 4.28 | 2 to 9 | 7.869 to 8.121 |
+
+The tail spreads more than the output because the replica is one finger against M1's forty.
+All 120 samples trim to within 1.7% of 8 mA, and the codes found stay two codes inside each end.
+
+## 9. What we did not check
+
+- No layout. The common centroid of MM and MO, the units of the trim and the rppd units are not drawn, and nothing here is extracted.
+- The AC stability of the core and of MA's loop. Only the start-up transients show that both settle.
+- Noise, and the reference's response to a supply step or a brown-out after start-up.
+- Ramps other than 1 us and 10 ms, start-up at codes other than 8, and start-up with mismatch.
+- The zero state beyond 100 us after the ramp.
+- The gate ratings of SU1 to SU4 and ST, whose gates see up to the whole supply, 3.465 V at ff_cold.
+- The 5-bit DAC that will sit between the reference and the replica. Here the reference feeds the replica directly.
+- Area. CP and CN take 3,200 um2 and LP and LN 640 um2.
+
+## 10. Running the probes
+
+Run each deck from the project's root as make probes runs its own, with the corner's model lines in place of the tt ones and its vdd as a last `.param`. Each deck steps through -40, 27 and 125 C itself. For ss_hot, for example:
+
+```
+sed -e 's/ mos_tt$/ mos_ss/; s/ res_typ$/ res_wcs/; s/ cap_typ$/ cap_wcs/' \
+    -e 's/^\.end$/.param vdd=3.135\n.end/' benches/probe_bias_trim.sp > build/probes/probe_bias_trim.sp
+SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b build/probes/probe_bias_trim.sp
+```
+
+| deck | prints |
+|---|---|
+| benches/probe_bias_trim.sp | the tail at every code and its step, the code nearest 8 mA, the drift, the decode check |
+| benches/probe_bias_psr.sp | supply sensitivity of the output and the tail, MO's headroom |
+| benches/probe_bias_startup.sp | time to settle, peak, end current and leftover currents, with `.param ramp=1e-6` or `ramp=10e-3` |
+| benches/probe_bias_op.sp | the currents and voltages of section 3 |
+| benches/probe_bias_knee.sp | MO's knee at the point that `.param code` and `vnode` give |
+| benches/probe_bias_mc.sp | 40 mismatch samples at tt from `.param samples` and `seed` |
+
+The copies for the faults were made with `sed '/^XST /d'`, `sed 's/^\(XMO .*\) m=60$/\1 m=30/'` and `sed 's/^\(XMM .*\) m=6$/\1 m=3/'` on cells/bias_ref.spice.
