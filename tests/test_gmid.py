@@ -258,7 +258,7 @@ def stand_in(folder, body):
     (["gmid", "sg13_hv_nmos", "-size", "3", "-o", "OUT"], None, "-size"),
     (["gmid", "sg13_hv_nmos", "-o", "OUT"], {"PDK_ROOT": "/nonexistent"}, "no ihp-sg13g2 kit under PDK_ROOT"),
     (["gmid"], None, "usage: henbit gmid DEVICE"),
-    (["size", "bias"], None, "'henbit size bias' is not built yet"),
+    (["bench", "driver"], None, "'henbit bench' is not built yet"),
     (["frobnicate"], None, "usage: henbit COMMAND"),
 ])
 def test_bad_input(tmp_path, args, env, says):
@@ -332,10 +332,13 @@ def test_longest_and_least_pass_the_check(tmp_path, device, length, width):
 @pytest.mark.parametrize("body, says", [
     ("exit 1", "ngspice failed"),
     ("exit 0", "ngspice wrote no op_0.raw"),
+    # An error line early in a long log, which reaches henbit in many pieces
+    ("echo 'Error: planted early'; head -c 300000 /dev/zero | tr '\\0' x; echo; exit 0", "Error: planted early"),
 ])
 def test_failing_ngspice_leaves_no_table(tmp_path, body, says):
-    """A stand-in ngspice on PATH that fails, or says nothing and writes nothing: the failed run's
-    folder is kept and named, and the other corner's, stopped, is not kept."""
+    """A stand-in ngspice on PATH that fails, says nothing and writes nothing, or prints an error
+    line before much other output: the failed run's folder is kept and named, and the other
+    corner's, stopped, is not kept."""
     path = stand_in(tmp_path / "bin", body)
     out_folder = tmp_path / "tables"
     code, out, err, pid = henbit(["gmid", "sg13_hv_nmos", "-L", "0.45", "-corners", "{tt ff}", "-vds", "1.0",

@@ -75,18 +75,22 @@ proc henbit::ngspice::start {job} {
         return
     }
     fconfigure $channel -blocking 0
-    dict set job log ""
+    variable logs
+    set logs($channel) ""
     dict set job started [clock milliseconds]
     fileevent $channel readable [list henbit::ngspice::collect $channel $job]
     lappend channels $channel
     incr running
 }
 
+# The output of each run so far, by channel: the callback's own copy of the job would lose every
+# piece but the last
 proc henbit::ngspice::collect {channel job} {
     variable running
     variable failure
     variable channels
-    dict append job log [read $channel]
+    variable logs
+    append logs($channel) [read $channel]
     if {![eof $channel]} {
         return
     }
@@ -94,7 +98,8 @@ proc henbit::ngspice::collect {channel job} {
     set status [catch {close $channel} message]
     set channels [lsearch -all -inline -not -exact $channels $channel]
     set folder [dict get $job folder]
-    set log [dict get $job log]
+    set log $logs($channel)
+    unset logs($channel)
     set handle [open [file join $folder ngspice.log] w]
     puts -nonewline $handle $log
     close $handle
