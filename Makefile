@@ -50,23 +50,33 @@ $(SIZING_TABLES): bin/henbit lib/henbit/gmid.tcl lib/henbit/kit.tcl lib/henbit/n
 	bin/henbit gmid sg13_hv_nmos -L {0.45 0.6} -corners {tt ss ff} -pre_layout 0 -jobs $(JOBS)
 	touch $@
 
-# The schematic netlists, the sizes and the benches' tanks from the sizing tool into build/driver.
-# The committed copies in cells/ and benches/ must equal them ([[rebuilt]] in the sign-off
-# configuration); make cells copies them over after a change of the sizing.
+# The schematic netlists, the sizes and the benches' tanks from the sizing tool into build/driver
+# and build/bias. The committed copies in cells/ and benches/ must equal them ([[rebuilt]] in the
+# sign-off configuration); make cells copies them over after a change of the sizing.
 DRIVER := build/driver
-netlists: $(DRIVER)/sizes.tcl
+BIAS := build/bias
+netlists: $(DRIVER)/sizes.tcl $(BIAS)/bias_sizes.tcl
 $(DRIVER)/sizes.tcl: spec/driver.tcl $(HENBIT) $(SIZING_TABLES)
 	bin/henbit size driver -spec spec/driver.tcl -o $(DRIVER)
+$(BIAS)/bias_sizes.tcl: spec/bias.tcl $(HENBIT) $(DRIVER)/sizes.tcl benches/trim.sp \
+		cells/driver_slice.spice cells/drv_core.spice cells/drv_io.spice cells/replica.spice
+	bin/henbit size bias -spec spec/bias.tcl -o $(BIAS)
 
 cells: netlists
 	cp $(addprefix $(DRIVER)/,sizes.tcl drv_core.spice drv_io.spice replica.spice) cells/
 	cp $(DRIVER)/tanks.spice benches/tanks.spice
+	cp $(addprefix $(BIAS)/,bias_sizes.tcl bias_ref.spice) cells/
 
 # signoff's bench runs get the cores first. With four cores or more, signoff takes all but two and
 # pytest runs beside it on those two; with fewer, pytest runs after signoff. The tests marked
 # signoff_run read signoff's run, so they always come last. Either failing fails the target;
 # pytest's output follows signoff's, and signoff/pending is printed whenever signoff ran.
 PYTEST := venv/bin/python -m pytest -q
+# On fewer than four cores pytest runs as two halves of about four one-core minutes each, so that
+# both cores take it once signoff is done
+TESTS_SECOND := $(addprefix tests/,test_size_driver.py test_size_bias.py test_gmid.py test_probes.py \
+	test_study.py test_sizes.py test_pwr_post.py test_trim_command.py)
+TESTS_FIRST := $(filter-out $(TESTS_SECOND),$(wildcard tests/test_*.py))
 test: venv netlists layout
 	@status=0; mkdir -p build; cores=$$(nproc); echo "make test: $$cores cores"; \
 	if [ "$$cores" -ge 4 ]; then \
@@ -74,8 +84,12 @@ test: venv netlists layout
 	  signoff run -j $$((cores - 2)) $(CONFIG) || status=1; \
 	  wait $$tests || status=1; \
 	else \
+	  nice -n 19 $(PYTEST) -m "not signoff_run" $(TESTS_FIRST) > build/pytest_first.log 2>&1 & first=$$!; \
+	  nice -n 19 $(PYTEST) -m "not signoff_run" $(TESTS_SECOND) > build/pytest_second.log 2>&1 & second=$$!; \
 	  signoff run -j $$cores $(CONFIG) || status=1; \
-	  $(PYTEST) -m "not signoff_run" tests > build/pytest.log 2>&1 || status=1; \
+	  wait $$first || status=1; \
+	  wait $$second || status=1; \
+	  cat build/pytest_first.log build/pytest_second.log > build/pytest.log; \
 	fi; \
 	$(PYTEST) -m signoff_run tests > build/pytest_signoff_run.log 2>&1 || status=1; \
 	echo "--- pytest"; cat build/pytest.log; \
@@ -124,11 +138,21 @@ endif
 ifeq ($(filter $(CORNER),tt ss_hot ff_cold),)
 $(error make study: unknown corner '$(CORNER)'; the corners are tt ss_hot ff_cold)
 endif
-# The benches drive the slice's pins as they are now. The candidates drawn with the first slice's
-# pins ran on the benches of commit 81539cc, which the study record names.
-pins_of = $(shell sed -n 's/^\.subckt driver_slice //p' $(1))
-ifneq ($(call pins_of,study/large_signal/$(CANDIDATE)/driver_slice.spice),$(call pins_of,cells/driver_slice.spice))
+# The benches drive the slice's pins as they are now. A candidate with other pins is refused with
+# the commit whose benches drove its pins: 81539cc for the first slice's pins, which the study
+# record names, and c1b708a, the last before the trim pins, for the ibias port.
+pins_of = $(strip $(shell sed -n 's/^\.subckt driver_slice //p' $(1)))
+STUDY_PINS := $(call pins_of,study/large_signal/$(CANDIDATE)/driver_slice.spice)
+FIRST_PINS := vdd vss inp inn outp outn rfp rfn ibias
+IBIAS_PINS := vdd vss rfinp rfinn inp inn inc outp outn rfp rfn ibias
+ifneq ($(STUDY_PINS),$(call pins_of,cells/driver_slice.spice))
+ifeq ($(STUDY_PINS),$(FIRST_PINS))
 $(error make study: candidate '$(CANDIDATE)' has the first slice's pins; its figures came from the benches of commit 81539cc (the large-signal study record, section 3))
+else ifeq ($(STUDY_PINS),$(IBIAS_PINS))
+$(error make study: candidate '$(CANDIDATE)' has the ibias port of the slice before the trim pins; the benches of commit c1b708a were the last to drive it)
+else
+$(error make study: candidate '$(CANDIDATE)' has pins that neither the slice nor the benches of any earlier commit drive: $(STUDY_PINS))
+endif
 endif
 endif
 study: venv

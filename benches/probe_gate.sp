@@ -3,17 +3,17 @@ Gate probe: admittance of each gate at f0 with the output tank, and the ratios o
 * side with the source's 50 ohm behind Cs, the gate tank l_in = 1 / (w0^2 * C), the drain's and
 * M1 drain's swing per gate volt, and the share of the drain swing on the cascode gate.
 * Run from the project's root: make probes
-.param f0=1.75e9 vdd=3.3 itarget=8e-3 nrep=40 ibq='itarget/(2*nrep)' q_tank=10 rload=100
+.param f0=1.75e9 vdd=3.3 itarget=8e-3 q_tank=10 rload=100
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include cells/driver_slice.spice
+.include benches/trim_code.spice
 .include benches/tanks.spice
 .param rout_tank='2*3.14159265358979*f0*l_out/q_tank'
 
 Vdd vdd 0 {vdd}
-Ib vdd ibias {ibq}
-Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn trim0 trim1 trim2 trim3 driver_slice
 Lop outp op_r {l_out}
 Rop op_r vdd {rout_tank}
 Lon outn on_r {l_out}
@@ -30,21 +30,38 @@ Cgp gp inp 1u
 Cgn gn inn 1u
 .csparam f0v={f0}
 .csparam itargetv={itarget}
-.csparam ibqv={ibq}
 
 * As in benches/sp.sp: a 1 Tohm shunt on every node steadies the extracted slice's operating point
 .option rshunt=1e12
 
 .control
 set num_threads=1
-* Scale ibias once so that the quiescent current is itarget, as benches/sp.sp does
-op
-let ib_trim = ibqv * itargetv / (-(i(Lop) + i(Lon)))
-alterparam ibq = $&ib_trim
-reset
+* Trim search, as benches/sp.sp does: the quiescent current at every trim code, the code nearest
+* itarget (the lower of two as near) set by alter without a reset, and the run stopped where the
+* op at that code moved from the search's value by more than 1% (review finding S-5).
+* Comparisons in let take lt and gt: < and > there redirect the output.
+dc Vcode 0 15 1
+let itail_codes = -(i(Lop) + i(Lon))
+let miss = abs(itail_codes - itargetv)
+let trim_code = 0
+let k = 1
+while k lt 16
+  if miss[k] lt miss[trim_code]
+    let trim_code = k
+  end
+  let k = k + 1
+end
+print trim_code
+let iq_found = 1000 * itail_codes[trim_code]
+set iq_found = $&iq_found
+alter Vcode dc = $&trim_code
 op
 let iq_ma = -1000*(i(Lop) + i(Lon))
 print iq_ma
+if abs(iq_ma - $iq_found) gt 0.01 * $iq_found
+  echo "Error: the operating point at the trim code moved from the search's"
+  quit 1
+end
 ac lin 1 $&f0v $&f0v
 let y_side = -i(Vgp) / 0.5
 let gate_c_ff = 1e15 * imag(y_side) / (2*pi*$&f0v)

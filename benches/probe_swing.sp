@@ -3,17 +3,17 @@ Swing probe: output power and peak device voltages at one drive, one transient
 * It is not the pwr bench: one drive level per run, no 1 dB search, no Fourier; it judges nothing.
 * vs is the open-circuit amplitude of each 50 ohm source half, in V.
 * Run from the project's root: make probes CORNER=ff_cold
-.param f0=1.75e9 vdd=3.3 itarget=8e-3 nrep=40 ibq='itarget/(2*nrep)' q_tank=10 rload=100 vs=0.2
+.param f0=1.75e9 vdd=3.3 itarget=8e-3 q_tank=10 rload=100 vs=0.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include cells/driver_slice.spice
+.include benches/trim_code.spice
 .include benches/tanks.spice
 .param rout_tank='2*3.14159265358979*f0*l_out/q_tank' rin_tank='2*3.14159265358979*f0*l_in/q_tank'
 
 Vdd vdd 0 {vdd}
-Ib vdd ibias {ibq}
-Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn trim0 trim1 trim2 trim3 driver_slice
 Lop outp op_r {l_out}
 Rop op_r vdd {rout_tank}
 Lon outn on_r {l_out}
@@ -30,7 +30,6 @@ Rgp gp_r inc {rin_tank}
 Lgn inn gn_r {l_in}
 Rgn gn_r inc {rin_tank}
 .csparam itargetv={itarget}
-.csparam ibqv={ibq}
 .csparam f0v={f0}
 .save v(rfp) v(rfn) v(outp) v(xdut.x1) v(xdut.c1) v(inp) i(Lop) i(Lon)
 
@@ -39,10 +38,31 @@ Rgn gn_r inc {rin_tank}
 
 .control
 set num_threads=1
+* Trim search, as benches/sp.sp does: the quiescent current at every trim code, the code nearest
+* itarget (the lower of two as near) set by alter without a reset, and the run stopped where the
+* op at that code moved from the search's value by more than 1% (review finding S-5).
+* Comparisons in let take lt and gt: < and > there redirect the output.
+dc Vcode 0 15 1
+let itail_codes = -(i(Lop) + i(Lon))
+let miss = abs(itail_codes - itargetv)
+let trim_code = 0
+let k = 1
+while k lt 16
+  if miss[k] lt miss[trim_code]
+    let trim_code = k
+  end
+  let k = k + 1
+end
+print trim_code
+let iq_found = 1000 * itail_codes[trim_code]
+set iq_found = $&iq_found
+alter Vcode dc = $&trim_code
 op
-let ib_trim = ibqv * itargetv / (-(i(Lop) + i(Lon)))
-alterparam ibq = $&ib_trim
-reset
+let iq_ma = -1000*(i(Lop) + i(Lon))
+if abs(iq_ma - $iq_found) gt 0.01 * $iq_found
+  echo "Error: the operating point at the trim code moved from the search's"
+  quit 1
+end
 * 24 cycles to settle, 8 measured
 let t_end = 32 / f0v
 let t_from = 24 / f0v

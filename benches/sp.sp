@@ -8,18 +8,14 @@ S-parameter bench of driver_slice: gain at f0, K and mu differential and common 
 * Ideal elements live only here: sources, ports, baluns, tank L and its series R.
 
 .param f0=1.75e9 q_tank=10 rload=100 itarget=8e-3 vdd=3.3
-* Replica ratio: M1 has 40 fingers, the replica one, so each side carries about 40 times ibias.
-* The control block scales ibias once so that the quiescent current is itarget, as the
-* start-up trim does in silicon (architecture section 3).
-.param nrep=40
 .param rin_tank='2*3.14159265358979*f0*l_in/q_tank'
 .param rout_tank='2*3.14159265358979*f0*l_out/q_tank'
 .include $ROOT/benches/tanks.spice
+.include $ROOT/benches/trim_code.spice
 
 Vdd vdd 0 {vdd}
-Ib vdd ibias {itarget/(2*nrep)}
 
-Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn ibias driver_slice
+Xdut vdd 0 rfinp rfinn inp inn inc outp outn rfp rfn trim0 trim1 trim2 trim3 driver_slice
 
 * Output tank, per side: L to vdd with its series loss
 Lop outp op_r {l_out}
@@ -54,26 +50,43 @@ F2b p2 0 E2b 0.5
 .csparam itargetv={itarget}
 .csparam rdm={rload}
 .csparam rcm={rload/4}
-.csparam nrep_v={nrep}
 
 * The operating point of the extracted slice needs gmin stepping, which once landed on a false
 * solution (1.8 A from vdd, vcas at -1.9e17 V) after an element changed. A 1 Tohm shunt on every
 * node steadies it (3 pA at 3.3 V), elements change by alter rather than alterparam and reset,
 * and each run checks the quiescent current again and stops with an error where it moved.
 .option rshunt=1e12
+* The default solver: with KLU, the operating point of every sp analysis fell back on ngspice's
+* transient op in signoff's runs of 2026-12-21, and at tt, -40 C it landed on another current.
 
 .control
 set num_threads=1
+* Trim search, as the slice's start-up does: the quiescent current at every trim code, then the
+* code nearest itarget (the lower of two as near), set by alter without a reset (review finding
+* S-5). Comparisons in let take lt and gt: < and > there redirect the output.
+dc Vcode 0 15 1
+let itail_codes = -(i(Lop) + i(Lon))
+let miss = abs(itail_codes - itargetv)
+let trim_code = 0
+let k = 1
+while k lt 16
+  if miss[k] lt miss[trim_code]
+    let trim_code = k
+  end
+  let k = k + 1
+end
+print trim_code
+let iq_found = 1000 * itail_codes[trim_code]
+set iq_found = $&iq_found
+alter Vcode dc = $&trim_code
 * Quiescent current: the sum through both tank inductors, with no RF drive
-op
-* Before the scaling: the replica's mirror error at its nominal feed
-let iq_unscaled_ma = -1000*(i(Lop) + i(Lon))
-print iq_unscaled_ma
-let ib_trim = itargetv / (2 * nrep_v) * itargetv / (-(i(Lop) + i(Lon)))
-alter Ib dc = $&ib_trim
 op
 let iq_ma = -1000*(i(Lop) + i(Lon))
 print iq_ma
+if abs(iq_ma - $iq_found) gt 0.01 * $iq_found
+  echo "Error: the operating point at the trim code moved from the search's"
+  quit 1
+end
 set iq_ref = $&iq_ma
 * Gain: differential, gate tank at q_tank, at f0
 sp lin 1 $&f0v $&f0v

@@ -42,16 +42,27 @@ cases, are in "Design review of the plan".
        gate-source peak of M1 to M4 up to 3 dB past the OP1dB drive (sizing notes, section 12).
    * - DR-4
      - a binary trim steps linearly
-     - open: arrives with ``henbit size bias`` and the reference
-     -
+     - covered
+     - The reference's complementary-TC term cuts the untrimmed spread to 1.17 times, and its linear
+       trim of 28 base units steps 2.2 to 3.5% (the reference's design record, section 11).
+       ``henbit size bias`` prints the step at every code at the nine points and exits 2 where one
+       exceeds 9%: ``tests/test_size_bias.py::test_table_at_every_code_and_point``,
+       ``::test_steps_are_linear_in_the_code`` and ``::test_trim_that_misses_fails``.
    * - DR-5
      - trimming again at each temperature hides the drift
-     - open: arrives with the trim bench (row itail_drift)
-     -
+     - covered: the stretch row itail_drift
+     - benches/trim.sp holds the start-up code while the die goes to -40, 27 and 125 C.
+       ``tests/test_bias_benches.py::test_drift_holds_the_start_up_code`` holds it to a stand-in
+       whose current moves 0.2%/K.
    * - DR-6
      - the start-up row passes a reference that never starts
-     - open: arrives with the startup bench and the fault startup_removed
-     -
+     - covered
+     - benches/startup.sp judges each transient against the op current at the same corner and code
+       and prints no time where the current never settles. ``tests/test_bias_benches.py::
+       test_reference_that_never_starts_fails`` and ``::test_op_must_carry_half_of_itarget``. The
+       fault ``startup_removed`` leaves every startup run without a time, which signoff counts as
+       no catch (a 'tool:' row of signoff/pending); ``::test_startup_removed_never_starts`` runs the
+       patched reference on the schematic and expects both ramps' error lines.
    * - DR-7
      - the replica is sized apart from the pair
      - part: ``henbit size driver`` writes the replica as rep_nf of M1's own fingers under as many
@@ -69,7 +80,7 @@ cases, are in "Design review of the plan".
      - covered
      - The pwr post script takes Cin per side as Im(I_g / V_inp) / (2 pi f0), V_inp from the gate inp
        to vss and I_g the current into the source pin and from the gate tank, all phasors from one
-       Fourier integral over the same 4 cycles. ``tests/test_pwr_deck.py::test_standin_by_hand``
+       Fourier integral over the same 4 cycles. ``tests/test_pwr_deck.py::test_standin_input_by_hand``
        drives a linear gate of 600 fF || 500 ohm through the bench's source, balun, a 600 fF Cs and
        the gate tank, and reads the hand value within 0.5%; half of it, its negative and the source
        pin's current alone each lie more than 10% away. ``tests/test_pwr_post.py::test_level_by_hand``
@@ -113,15 +124,18 @@ cases, are in "Design review of the plan".
        (2.9 dB fails, 3.0 dB passes).
    * - R2-4
      - start-up proved only with a 1 us ramp
-     - open: arrives with the reference and the startup bench
-     -
+     - covered
+     - The start-up is DC-coupled (the reference's design record, section 1). benches/startup.sp
+       runs a 10 ms ramp after the 1 us one and fails where either never settles.
+       ``tests/test_bias_benches.py::test_reference_that_starts_only_on_the_fast_ramp_fails``.
    * - R2-5
      - the cascode's drain-to-substrate voltage is not checked
      - covered: printed for the datasheet, no row
      - The pwr post script prints vdb_peak_v, the peak of outp and outn against vss over the same
        levels as vds_peak_v: 7.02 V at ff_cold on the extracted slice, against the kit's 12 V
-       (sizing notes, section 12). ``tests/test_pwr_deck.py::test_standin_by_hand`` holds it to the
-       drain's DC plus its swing.
+       (sizing notes, section 12). ``tests/test_pwr_deck.py::test_standin_stress_by_hand`` holds it
+       to the drain's DC plus its swing; at the bench's 32 steps a cycle it reads 23 mV high against
+       the 10 mV allowed, a listed miss (sizing notes, section 13).
    * - S-1
      - stress measured on M1 to M4 only, so a third stacked device is never held
      - covered for the two-device stack; a stack with more devices adds its rows to the post
@@ -158,11 +172,13 @@ cases, are in "Design review of the plan".
        table's current at VSB = 2 V with an independent dc sweep, within 10 mV.
    * - S-5
      - the trim search re-solves with no check of the quiescent current
-     - part: the sp and pwr benches set the replica's feed by alter and check the quiescent current
-       before each analysis; open: the trim search arrives with the reference
+     - covered: every bench that needs full-scale current runs the trim search, sets the code by
+       alter and checks the quiescent current before each analysis
      - ``tests/test_sp_deck.py::test_moved_operating_point_stops_the_run`` and
        ``tests/test_pwr_deck.py::test_moved_operating_point_stops_the_run`` force a moved operating
-       point and expect the error.
+       point and expect the error. ``tests/test_bias_benches.py::
+       test_code_changed_after_the_search_stops_the_run`` and ``::test_guard_limit_is_one_percent``
+       do the same for the trim and startup benches.
    * - I-1
      - common-mode stability loses every guard at once
      - covered

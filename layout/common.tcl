@@ -143,3 +143,66 @@ proc measure_stub_inner {wf {cov 0}} {
 proc measure_res_end {l} {
     return [expr {$l / 2.0 + 0.28}]
 }
+
+# Finger pitch of a device whose fingers share their contacts (gate to contact centre 0.19 um).
+proc measure_pitch {l} {
+    return [expr {$l + 0.38}]
+}
+
+# Centre of contact column i (0 to nf) of an nf-finger device, from the device's centre.
+# Column 0 is the generator's first drain; even columns take the drain vias, odd ones the source vias.
+proc measure_column_x {nf l i} {
+    return [expr {($i - $nf / 2.0) * [measure_pitch $l]}]
+}
+
+# Gate pads of a device drawn with viagate: the Metal2 over the poly contacts above and below
+# the fingers, as {half_length inner outer}, the last two measured from the device's centre line.
+proc measure_gate_pad {wf l} {
+    return [list [expr {($l - 0.22) / 2.0}] [expr {$wf / 2.0 + 0.075}] [expr {$wf / 2.0 + 0.365}]]
+}
+
+# Ring diffusion of the kit's guard rings, 0.3 um wide, widened to 0.5 um: its thick-oxide
+# marker is under TGO.f wherever no device's marker merges with it (drv_core's ring does the same).
+proc paint_ring_diffusion {type x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        paint_rect $type $a [expr {$b - 0.25}] $c [expr {$d + 0.25}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        paint_rect $type [expr {$a - 0.25}] $b [expr {$c + 0.25}] $d
+    }
+}
+
+# A substrate ring, p+ tap with contacts to Metal1, whose contacts run on the rectangle's edges.
+proc draw_sub_ring {x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    sg13g2::hvsubconn_guard_draw
+    paint_ring_diffusion hvpsd $x1 $y1 $x2 $y2
+}
+
+# An nwell ring, n+ tap with contacts to Metal1 on the rectangle's edges, in an nwell over the
+# whole rectangle. The kit's nwell reaches 0.77 um past the contacts, 0.52 um past the widened
+# diffusion, where NW.e1 asks 0.62 um: it goes 0.9 um past the contacts here.
+proc draw_well_ring {x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    sg13g2::hvnwell_draw
+    paint_ring_diffusion hvnsd $x1 $y1 $x2 $y2
+    paint_rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
+}
+
+# An nwell tie along x from y1 to y2, drawn as a side of draw_well_ring, inside its well.
+proc draw_well_tap {x y1 y2} {
+    paint_rect m1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    paint_rect hvnsc [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
+    paint_rect hvnsd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+}
+
+# Two devices in one diffusion: dev2 placed dx to the right of dev1, sharing dev1's right contact,
+# flattened into one cell so that the contact is drawn once.
+proc draw_pair_cell {cell dev1 dev2 dx} {
+    start_cell ${cell}_parts
+    place_cell $dev1 0 0
+    place_cell $dev2 $dx 0
+    select top cell
+    flatten $cell
+    select clear
+}

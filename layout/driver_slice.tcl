@@ -1,5 +1,5 @@
-# driver_slice: the top cell. Places drv_core, drv_io and replica, wires them, labels the
-# ports on metal and writes build/gds/driver_slice.gds. Run from the repository root through
+# driver_slice: the top cell. Places drv_core, drv_io, replica and bias_ref, wires them, labels
+# the ports on metal and writes build/gds/driver_slice.gds. Run from the repository root through
 # layout/layout.mk; Magic's own files go to build/magic.
 #
 # Floor plan, bottom to top, mirrored about x = 0 but for the replica and the bias line:
@@ -13,6 +13,7 @@
 #   outp bus        outn bus      (Metal2 + Metal3, 3 um)
 #   Rt C1 | C1' Rt'               (first cap row; taps at C1's outer corners, Rt beside C1)
 #   Cb | Cb'                      (second cap row, one vss sheet; bias rows under Cb)
+#   bias_ref                      (the reference; its iout comes down the axis onto ibias)
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -22,10 +23,18 @@ if {[info exists ::env(SIZES)]} {
 } else {
     source $root/cells/sizes.tcl
 }
+# The reference's sizes, in bias:: apart from the slice's
+namespace eval bias {}
+set f [open $root/cells/bias_sizes.tcl]
+foreach {line name value} [regexp -all -inline -line {^set (\S+) (\S+)$} [read $f]] {
+    set bias::$name $value
+}
+close $f
 source $here/common.tcl
 source $here/replica.tcl
 source $here/drv_core.tcl
 source $here/drv_io.tcl
+source $here/bias_ref.tcl
 
 # Stops the build with the reason, rather than drawing a slice that fails later.
 proc require_fit {ok what} {
@@ -237,7 +246,7 @@ proc wire_slice {} {
 }
 
 proc label_slice {} {
-    global fp
+    global fp rf
     set ym [expr {($fp(bus_y0) + $fp(bus_y1)) / 2.0}]
     label_port vdd m3 [expr {-$fp(X) + 0.6}] $fp(y_rr2) 1
     label_port vss m2 0 [expr {($fp(y_star0) + $fp(y_star1)) / 2.0}] 2
@@ -252,7 +261,12 @@ proc label_slice {} {
     label_port outn m2 $fp(xs) $ym 9
     label_port rfp m5 [expr {-$xtap}] [expr {$fp(y_rf_tap) + 0.5}] 10
     label_port rfn m5 $xtap [expr {$fp(y_rf_tap) + 0.5}] 11
-    label_port ibias m2 0 [expr {$fp(y_ibias) - 0.3}] 12
+    set k 12
+    foreach net {trim0 trim1 trim2 trim3} {
+        label_port $net m2 {*}$rf(port,$net) $k
+        incr k
+    }
+    label_net ibias m2 0 [expr {$fp(y_ibias) - 0.3}]
     # Inner nets of the stacks: the x plates between M1 and M3, and the cascode gates' runs
     set yx [expr {$fp(y1c) + $fp(h1) + $fp(row_gap) / 2.0}]
     label_net x1 m2 [expr {-$fp(xs)}] $yx
@@ -261,20 +275,32 @@ proc label_slice {} {
     label_net c2 m3 $fp(x_cs) $fp(y3c)
 }
 
+# iout from the reference's output mirror down the axis on Metal3 onto the replica's ibias plate
+proc wire_reference {} {
+    global fp rf
+    set ytop [expr {([lindex $rf(mirror_iout) 0] + [lindex $rf(mirror_iout) 1]) / 2.0}]
+    paint_wire m3 0.6 0 $ytop 0 [expr {$fp(y_ibias) - 0.3}]
+    paint_rect via2 -0.3 [expr {$fp(y_ibias) - 0.6}] 0.3 $fp(y_ibias)
+}
+
 proc build_driver_slice {} {
     global fp root
     draw_core_devices
     draw_replica_devices
     draw_io_devices
+    draw_ref_devices
     plan_slice
+    plan_ref
     build_replica
     build_drv_core
     build_drv_io
+    build_bias_ref
     start_cell driver_slice
-    foreach cell {drv_core replica drv_io} {
+    foreach cell {drv_core replica drv_io bias_ref} {
         place_cell $cell 0 0
     }
     wire_slice
+    wire_reference
     label_slice
     select top cell
     puts "driver_slice bounding box: [box values] um"

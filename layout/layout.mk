@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LAYOUT_GDS := build/gds/driver_slice.gds
-LAYOUT_SRC := $(wildcard layout/*.tcl) cells/sizes.tcl layout/fix_gds.py
+LAYOUT_SRC := $(wildcard layout/*.tcl) cells/sizes.tcl cells/bias_sizes.tcl layout/fix_gds.py
 
 .PHONY: layout
 layout: $(LAYOUT_GDS)

@@ -22,6 +22,7 @@ def run_probe(name, tmp_path, extra=()):
     text = (kit.ROOT / "benches" / name).read_text()
     text = text.replace(".include cells/driver_slice.spice", f".include {STANDIN}")
     text = text.replace(".include benches/tanks.spice", f".include {kit.ROOT / 'benches/tanks.spice'}")
+    text = text.replace(".include benches/trim_code.spice", f".include {kit.ROOT / 'benches/trim_code.spice'}")
     for line in extra:
         text = text.replace("\n.end", f"\n{line}\n.end")
     code, log = kit.run_ngspice(text, tmp_path)
@@ -35,6 +36,7 @@ def parallel(*z):
 
 def test_drain_probe(tmp_path):
     got = run_probe("probe_drain.sp", tmp_path)
+    assert got["trim_code"] == 8
     assert got["iq_ma"] == pytest.approx(8.0, rel=1e-3)
     assert got["drain_c_ff"] == pytest.approx(500.0, rel=1e-3)
     assert got["drain_r_ohm"] == pytest.approx(1000.0, rel=1e-3)
@@ -47,6 +49,7 @@ def test_gate_probe(tmp_path):
     beside the stand-in's 10 kohm."""
     l_out = tanks()["l_out"]
     got = run_probe("probe_gate.sp", tmp_path)
+    assert got["trim_code"] == 8 and got["iq_ma"] == pytest.approx(8.0, rel=1e-3)
     y_side = 1j * W0 * 600e-15 + 1 / 500.0 + 1 / (1 / (1j * W0 * 600e-15) + parallel(50.0, 10e3))
     assert got["gate_c_ff"] == pytest.approx(1e15 * y_side.imag / W0, rel=1e-3)
     assert got["gate_r_ohm"] == pytest.approx(1 / y_side.real, rel=1e-3)
@@ -61,6 +64,7 @@ def test_swing_probe_output_power(tmp_path):
     """A linear stand-in at vs = 0.1 V: the tap's voltage and so the power follow by hand."""
     l_in = tanks()["l_in"]
     got = run_probe("probe_swing.sp", tmp_path, extra=[".param vs=0.1"])
+    assert got["trim_code"] == 8
     z_tank = 1j * W0 * l_in + W0 * l_in / 10
     z_gate = parallel(1 / (1j * W0 * 600e-15), 500.0, z_tank)
     z_branch = 1 / (1j * W0 * 600e-15) + z_gate

@@ -140,6 +140,23 @@ def test_stress_on_one_device(peaks, device, kind, value):
     assert peak == pytest.approx(value, abs=1e-3)
 
 
+@pytest.mark.parametrize("phase", [0.5, 0.25])
+def test_peak_between_samples(phase):
+    """A 3 V sine at 32 samples a cycle, its crest PHASE of a step past a sample: the largest
+    sample reads 3 cos(pi phase / 16), 0.48% low at half a step; the parabola's vertex is within
+    0.01%, in both signs."""
+    t = (np.arange(129) + 8) / (32 * F0)
+    wave = 3.0 * np.cos(2 * math.pi * F0 * t - 2 * math.pi * phase / 32)
+    assert np.max(wave) == pytest.approx(3.0 * math.cos(math.pi * phase / 16), rel=1e-9)
+    assert pwr.sampled_peak(t, wave) == pytest.approx(3.0, rel=1e-4)
+    assert pwr.sampled_peak(t, -wave) == pytest.approx(3.0, rel=1e-4)
+
+
+def test_peak_at_the_window_edge_is_the_sample():
+    t = np.arange(5) / (32 * F0)
+    assert pwr.sampled_peak(t, np.array([4.0, 3.0, 2.0, 1.0, 0.5])) == 4.0
+
+
 # Spectral lines between the harmonics
 
 def test_spur_at_half_f0():
@@ -154,8 +171,19 @@ def test_clean_record_has_no_spur():
     assert pwr.spur_dbc(t, wave, F0, 0, 4 / F0) < -60.0
 
 
+@pytest.mark.parametrize("points", [32, 64])
+def test_fourier_of_a_sampled_sine(points):
+    """A 0.5 V sine at POINTS samples a cycle: straight segments through the samples alone would
+    read sinc^2(pi / POINTS) of it, 0.32% low at 32."""
+    t = np.arange(4 * points + 1) / (points * F0)
+    wave = 0.5 * np.cos(2 * math.pi * F0 * t - math.radians(40))
+    phasor = pwr.fourier(t, wave, F0, 0, 4 / F0)
+    assert abs(phasor) == pytest.approx(0.5, rel=2e-5)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(-40.0, abs=0.01)
+
+
 def test_fourier_of_uneven_points():
-    """Straight segments are integrated exactly, so uneven steps give the phasor of the curve."""
+    """Uneven steps give the phasor of the curve."""
     t = np.sort(np.concatenate([np.linspace(0, 4 / F0, 513), np.random.default_rng(7).uniform(0, 4 / F0, 300)]))
     wave = 0.5 * np.cos(2 * math.pi * F0 * t - math.radians(40))
     phasor = pwr.fourier(t, wave, F0, 0, 4 / F0)
@@ -427,7 +455,7 @@ def test_stress_in_a_three_device_stack(tmp_path, peaks, device, kind, value):
     t = np.linspace(0, 4 / F0, 1025)
     wave = np.sin(2 * math.pi * F0 * t)
     dc = {"v(xdut.x1)": 1.0, "v(inp)": 0.9, "v(xdut.c1)": 2.4, "v(xdut.y1)": 2.2, "v(xdut.e1)": 3.2, "v(outp)": 4.5}
-    data = {name: level + peaks.get(name, 0.0) * wave for name, level in dc.items()}
+    data = {"time": t, **{name: level + peaks.get(name, 0.0) * wave for name, level in dc.items()}}
     peak, found, found_kind = pwr.peak_stress(data, np.ones(len(t), bool), stack)
     assert (found, found_kind) == (device, kind)
     assert peak == pytest.approx(value, abs=1e-3)

@@ -225,7 +225,6 @@ def test_just_inside_the_ranges_is_read(tmp_path):
     (["size", "driver", "-o", "OUT"], None, "usage: henbit size driver"),
     (["size", "driver", "-spec", str(SPEC), "-o", "OUT", "-frobnicate", "1"], None, "-frobnicate"),
     (["size", "nokit"], None, "usage: henbit size driver"),
-    (["size", "bias"], None, "'henbit size bias' is not built yet"),
 ])
 def test_bad_input(tmp_path, args, env, says):
     out_folder = tmp_path / "out"

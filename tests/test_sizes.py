@@ -11,10 +11,10 @@ def read_sizes():
     return {name: float(value) for name, value in re.findall(r"(?m)^set (\w+) (\S+)\s*$", text)}
 
 
-def read_instances():
-    """{instance name: {parameter: value in um or a count}} of every cell netlist."""
+def read_instances(names=("drv_core", "drv_io", "replica")):
+    """{instance name: {parameter: value in um or a count}} of the cell netlists NAMES."""
     found = {}
-    for path in sorted((kit.ROOT / "cells").glob("*.spice")):
+    for path in (kit.ROOT / "cells" / f"{name}.spice" for name in names):
         for line in path.read_text().split("\n"):
             if line[:1].upper() == "X":
                 params = dict(re.findall(r"(\w+)=(\S+)", line))
@@ -82,3 +82,36 @@ def test_every_instance_is_sized_here():
     named = {name for name, _ in MOS + SQUARES + RESISTORS} | {"XMR", "XMRC", "XMF", "XCD"}
     devices = {name for name, params in INSTANCES.items() if params}
     assert devices == named
+
+
+BIAS_SIZES = {name: float(value) for name, value in
+              re.findall(r"(?m)^set (\w+) (\S+)\s*$", (kit.ROOT / "cells/bias_sizes.tcl").read_text())}
+BIAS = read_instances(("bias_ref",))
+
+
+@pytest.mark.parametrize("name, width, count, length", [
+    ("XMM", "out_wf", "master_nf", "out_l"), ("XMO", "out_wf", "out_nf", "out_l"),
+    ("XMN1", "ref_wf", "mn1_nf", "mn1_l"), ("XMP1", "ref_wf", "mp_nf", "mp_l"),
+    ("XLN", "leak_w", "leak_nf", "leak_l"), ("XLP", "leak_w", "leak_nf", "leak_l"),
+])
+def test_reference_follows_its_sizes(name, width, count, length):
+    """The reference's netlist and cells/bias_sizes.tcl, which its layout reads, carry one sizing."""
+    device = BIAS[name]
+    assert (device["w"], device["ng"], device["m"], device["l"]) == pytest.approx(
+        (BIAS_SIZES[width], 1, BIAS_SIZES[count], BIAS_SIZES[length]))
+
+
+def test_reference_core_and_trim_groups():
+    """Each trim group is one device, its width its count of units, and its switch alike."""
+    assert BIAS["XMN2"]["m"] == BIAS_SIZES["ref_k"] * BIAS_SIZES["mn1_nf"]
+    unit, switch = BIAS_SIZES["unit_w"], BIAS_SIZES["switch_w"]
+    groups = {"XMS": BIAS_SIZES["sum_units"], "XMT": BIAS_SIZES["trim_base"],
+              **{f"XMT{bit}": 2 ** bit for bit in range(4)}}
+    for name, units in groups.items():
+        assert (BIAS[name]["w"], BIAS[name]["l"], BIAS[name]["m"]) == pytest.approx(
+            (units * unit, BIAS_SIZES["unit_l"], 1))
+    for name, units in [("XWT", BIAS_SIZES["trim_base"]), *((f"XWT{bit}", 2 ** bit) for bit in range(4))]:
+        assert (BIAS[name]["w"], BIAS[name]["l"], BIAS[name]["m"]) == pytest.approx(
+            (units * switch, BIAS_SIZES["switch_l"], 1))
+    assert sum(1 for name in BIAS if name.startswith("XR2_")) == BIAS_SIZES["r2_units"]
+    assert sum(1 for name in BIAS if name.startswith("XRS_")) == BIAS_SIZES["rs_units"]

@@ -95,7 +95,8 @@ def test_quiescent_current(tt_run):
 def test_missing_tank_file_is_an_error(tmp_path):
     """The tanks follow the sizing: without benches/tanks.spice the deck must not run on defaults."""
     (tmp_path / "root/benches").mkdir(parents=True)
-    shutil.copy(kit.ROOT / "benches/sp.sp", tmp_path / "root/benches/sp.sp")
+    for name in ("sp.sp", "trim_code.spice"):
+        shutil.copy(kit.ROOT / "benches" / name, tmp_path / "root/benches" / name)
     code, log = kit.run_ngspice(kit.bench_deck("sp.sp", "tt", root=tmp_path / "root"), tmp_path / "run")
     assert code != 0
     assert "Could not find include file" in log and "tanks.spice" in log
@@ -106,11 +107,12 @@ def test_missing_tank_file_is_an_error(tmp_path):
     ("alter V2 z0 = $&rcm", "after the ports turned to common mode"),
 ])
 def test_moved_operating_point_stops_the_run(tmp_path, after, says):
-    """The deck's guard: where the bias moves between the gain run and a stability sweep (here
-    the replica's feed is halved in a copy of the deck), ngspice stops with an error line."""
+    """The deck's guard: where the bias moves between the gain run and a stability sweep (here a
+    copy of the deck sets trim code 3 there, 11% below the tail current of the code that the search
+    picks at tt), ngspice stops with an error line."""
     deck = kit.bench_deck("sp.sp", "tt")
     assert deck.count(after + "\n") == 1
-    deck = deck.replace(after + "\n", after + "\nalter Ib dc = 50e-6\n")
+    deck = deck.replace(after + "\n", after + "\nalter Vcode dc = 3\n")
     code, log = kit.run_ngspice(deck, tmp_path)
     assert code != 0
     assert f"Error: the operating point moved {says}" in log

@@ -5,6 +5,7 @@ import os
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 MEASURED_CYCLES = 4
 SMALL_SIGNAL_BELOW_DB = 20.0
@@ -127,12 +128,15 @@ def clip(t, y, t0, t1):
 
 
 def fourier(t, y, f, t0, t1):
-    """Complex amplitude at F of the piecewise-linear curve through (T, Y) over [T0, T1].
+    """Complex amplitude at F of the curve through (T, Y) over [T0, T1].
 
-    The integral is exact for straight segments, so the simulator's own time points are used
-    as they are, without resampling.
+    A cubic spline through the simulator's own time points is taken at 16 points a step, and
+    the straight segments between those are integrated exactly. Straight segments through the
+    time points alone would read a sine at 32 points a cycle 0.32% low.
     """
     tt, yy = clip(t, y, t0, t1)
+    tt = np.linspace(t0, t1, 16 * (len(tt) - 1) + 1)
+    yy = CubicSpline(*clip(t, y, t0, t1))(tt)
     w = 2 * math.pi * f
     ea, eb = np.exp(-1j * w * tt[:-1]), np.exp(-1j * w * tt[1:])
     slope = np.diff(yy) / np.diff(tt)
@@ -189,13 +193,29 @@ def check_covers(t, level, t1, f0):
         raise Fault(f"level {level + 1}: the run ends at {t[-1]:.4g} s, before its measured cycles end at {t1:.4g} s")
 
 
+def sampled_peak(t, y):
+    """Largest value of Y, between samples too: the vertex of the parabola through the largest
+    sample and its two neighbours. At 32 samples a cycle the largest sample of a sine alone reads
+    up to 0.48% low."""
+    k = int(np.argmax(y))
+    if k == 0 or k == len(y) - 1:
+        return float(y[k])
+    span = t[k + 1] - t[k - 1]
+    a, b, c = np.polyfit((t[k - 1:k + 2] - t[k]) / span, y[k - 1:k + 2], 2)
+    if a >= 0:
+        return float(y[k])
+    return max(float(y[k]), float(c - b * b / (4 * a)))
+
+
 def device_peaks(data, selection, stack=STACK):
     """{device: (largest |V| of drain-source, drain-gate or gate-source, kind)} over SELECTION."""
+    t = data["time"][selection]
+
     def volts(name):
-        return 0.0 if name is None else data[name][selection]
+        return np.zeros(len(t)) if name is None else data[name][selection]
     peaks = {}
     for device, drain, gate, source in stack:
-        peaks[device] = max((float(np.max(np.abs(value))), kind)
+        peaks[device] = max((max(sampled_peak(t, value), sampled_peak(t, -value)), kind)
                             for kind, value in (("drain-source", volts(drain) - volts(source)),
                                                 ("drain-gate", volts(drain) - volts(gate)),
                                                 ("gate-source", volts(gate) - volts(source))))
@@ -238,7 +258,7 @@ def measure_level(data, level, plan, f0, rload, stack=STACK):
     peaks = device_peaks(data, selection, stack)
     device = max(peaks, key=lambda name: peaks[name][0])
     stress, kind = peaks[device]
-    vdb = max(float(np.max(data[name][selection])) for name in TOP_DRAINS)
+    vdb = max(sampled_peak(t[selection], data[name][selection]) for name in TOP_DRAINS)
 
     # Spectral lines on every node, against the output's fundamental
     spur, spur_ratio, spur_on = max((*spur_line(t, wave, f0, t0, t1, abs(v_out)), name)

@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval henbit {
     variable root ""
     variable commands {gmid size trim bench layout signoff}
-    variable built {gmid size}
+    variable built {gmid size trim}
 }
 
 # Bad input: one line on stderr and exit status 2, raised from anywhere below main.

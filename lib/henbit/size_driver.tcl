@@ -82,8 +82,8 @@ proc henbit::size {argv} {
     set what [lindex $argv 0]
     switch -- $what {
         driver { henbit::size_driver::run [lrange $argv 1 end] }
-        bias { henbit::fail "'henbit size bias' is not built yet" }
-        default { henbit::fail "usage: henbit size driver -spec FILE -o DIR" }
+        bias { henbit::size_bias::run [lrange $argv 1 end] }
+        default { henbit::fail "usage: henbit size driver|bias -spec FILE -o DIR" }
     }
 }
 

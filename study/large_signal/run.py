@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = Path(__file__).resolve().parent
 CORNERS = {"tt": 27, "ss_hot": 125, "ff_cold": -40}
-SP_FIGURES = ("gain_db", "k_min", "mu_min", "kcm_min", "mucm_min", "iq_unscaled_ma")
+SP_FIGURES = ("gain_db", "k_min", "mu_min", "kcm_min", "mucm_min", "trim_code")
 PWR_FIGURES = ("op1db_dbm", "cin_change_pct", "ampm_deg", "vds_peak_v", "vdb_peak_v", "spur_dbc", "drain_eff_pct",
                "gain_expansion_db", "iq_ma", "itail_op1db_ma", "idd_small_ma", "idd_op1db_ma")
 
@@ -115,7 +115,7 @@ def main():
         missing = [name for name in SP_FIGURES if name not in run]
         if missing:
             fail(f"the sp run at {temp:g} C printed no {', '.join(missing)}; see build/signoff/study_{args.candidate}.sim.sp")
-    values = {"gain_db": sp[own]["gain_db"], "iq_unscaled_ma": sp[own]["iq_unscaled_ma"]}
+    values = {"gain_db": sp[own]["gain_db"], "trim_code": sp[own]["trim_code"]}
     for name in ("k_min", "mu_min", "kcm_min", "mucm_min"):
         values[name] = min(run[name] for run in sp.values())
     for name in PWR_FIGURES:

@@ -14,7 +14,7 @@ One top cell, `driver_slice`:
 | input | a series capacitor from each source pin to its gate, the series arm of a tapped-capacitor match; the gate tank of the bench resonates the gate |
 | output | a series capacitor from each drain lifts the 100 ohm load to about 600 ohm per side |
 | bias | the pair's gate bias comes from a cascoded replica through a follower and bias resistors, not from a series tail source; common-mode damping at the gate tank's centre tap |
-| reference (later) | beta-multiplier reference on rppd with a 4-bit start-up trim |
+| reference | a beta-multiplier reference on rppd with a complementary-TC term, a linear 4-bit start-up trim, a DC-coupled start-up, and an output mirror that feeds the replica 100 uA at the middle trim code |
 | current DAC (later) | 5-bit binary current DAC into the replica; its code steps the quiescent current down with output power |
 
 The specification asks for 8 mA of quiescent current at full code, after the trim.
@@ -33,7 +33,7 @@ Every pin is labelled on metal in the top cell.
 | `inc` | the gate tank's centre tap: it carries the gates' DC and common-mode current, no signal |
 | `outp`, `outn` | the cascode drains, where the output tank lands from vdd |
 | `rfp`, `rfn` | the output taps into the 100 ohm differential load |
-| `ibias` | the replica's current, 100 uA for 8 mA, from the bench until the reference and DAC are drawn |
+| `trim0` to `trim3` | the start-up trim code, logic levels at vss or vdd, `trim3` the most significant; each code adds about 2.2 to 3.5% to the quiescent current |
 
 The tanks are the bench's, ideal inductors with series loss at Q = 10 (benches/tanks.spice): from each drain to vdd, and from each gate to inc.
 
@@ -43,11 +43,11 @@ The tanks are the bench's, ideal inductors with series loss at Q = 10 (benches/t
 |---|---|
 | `make` | set-up (the venv), sizes the slice (`make netlists`), builds the layout from source, then `signoff run signoff/driver.toml` |
 | `make test` | the same set-up and build, then `signoff run signoff/driver.toml` whole with pytest, then prints signoff/pending |
-| `make netlists` | the device tables that the sizing reads, then `henbit size driver -spec spec/driver.tcl -o build/driver` |
-| `make cells` | copies build/driver over the committed cells/ and benches/tanks.spice, after a change of the sizing |
+| `make netlists` | the device tables that the sizing reads, then `henbit size driver -spec spec/driver.tcl -o build/driver` and `henbit size bias -spec spec/bias.tcl -o build/bias` |
+| `make cells` | copies build/driver and build/bias over the committed cells/ and benches/tanks.spice, after a change of the sizing |
 
 `make test` fails when pytest fails or when signoff exits non-zero.
-signoff's bench runs take the cores first. With four cores or more, signoff gets all but two (`-j`) and pytest runs beside it on those two; with fewer, pytest runs after signoff.
+signoff's bench runs take the cores first. With four cores or more, signoff gets all but two (`-j`) and pytest runs beside it on those two. With fewer, signoff gets them all and pytest runs beside it in two halves at the lowest priority (`nice -n 19`), so that it takes only what signoff leaves idle and both cores once signoff is done.
 The tests marked `signoff_run` read signoff's run in build/signoff/driver/ instead of simulating it again, so they run last, and fail where that run is missing.
 pytest's output comes after signoff's, and signoff/pending is printed whenever signoff ran.
 CI runs `bash .ci/run`: it checks the tools, runs `make venv`, then `make test`, and prints the wall time and `nproc`.
@@ -80,6 +80,7 @@ Each package of the plan is served on PyPI (checked with `pip download --no-deps
 |---|---|---|
 | pytest | 9.2.0 | the tests |
 | numpy | 2.4.6 | the post scripts (mu in the sp post script) |
+| scipy | 1.17.1 | the cubic spline through the time points in the power sweep's post script |
 | scikit-rf | 2.3.0 | reads the touchstone files; Rollett K (`Network.stability`) |
 | matplotlib | 3.11.2 | the plots of `henbit gmid -plot` |
 
@@ -104,7 +105,7 @@ The frequency of each least value goes to stderr, on a line that is no figure.
 ## The sizing tool
 
 `bin/henbit` is the sizing tool, in tclsh 8.6 with tcllib's cmdline, csv and json.
-`henbit gmid` and `henbit size driver` are built; the other sub-commands say so in one line and exit 2.
+`henbit gmid`, `henbit size driver`, `henbit size bias` (its reference part) and `henbit trim` are built; the other sub-commands say so in one line and exit 2.
 `henbit --help` lists the commands, and `henbit gmid --help` prints the options below with their defaults.
 
 `henbit gmid sg13_hv_nmos -L {0.45 0.6 1.0} -corners {tt ss ff}` sweeps one device of the kit in ngspice and writes one table for each length and corner, `build/gmid/DEVICE_L<L>_<corner>.csv` (for example `sg13_hv_nmos_L0.45_tt.csv`).
@@ -187,6 +188,24 @@ It prints its predictions at tt, ss_hot and ff_cold twice, for the extracted net
 
 Bad input gets one line on stderr and exit status 2, with nothing written: a missing or garbled spec file, a key that is unknown or missing, a value out of range, f0 outside the band, missing tables, no kit under PDK_ROOT, or an output folder that cannot be written.
 
+### Sizing the reference
+
+`henbit size bias -spec spec/bias.tcl -o build/bias` sizes the slice's bias reference and writes bias_sizes.tcl and bias_ref.spice, each opening with a line that names its generator.
+It reads the replica's ratio N (M1's fingers over the replica's) from build/driver/sizes.tcl (`-driver` names another file) and exits 2 without it.
+spec/bias.tcl sets itarget, the band the trim must reach (itail_tolerance, 5%), the worst trim step (trim_step_max, 9%), the largest untrimmed spread (spread_max, 2 times), the supply and the three temperatures.
+The core, the start-up and the output mirror are the design's own choices, from the reference's design record (doc/bias_ref.md).
+The tool sets the trim's base count for a worst step of 3.6%, the count of rppd units in R2 for equal currents at -40 and 125 C at tt, and the sum's mirror MS for 8 mA at the middle trim code (8) at tt, 27 C.
+It then sweeps the 16 trim codes on the schematic slice with this reference at the nine corner-temperature points and prints the quiescent current and the step at every code, the code nearest itarget at each point, and the spread at code 8.
+It exits 2 with the reason, after the table and with nothing written, where a step exceeds trim_step_max, where no code reaches itarget within itail_tolerance at some point, or where the spread exceeds spread_max.
+Bad input gets one line and exit status 2 as for `henbit size driver`.
+The DAC's part of `henbit size bias` is not built yet.
+
+### The trim search
+
+`henbit trim -corner ss -temp 125` runs the trim bench's search (benches/trim.sp) at one kit corner and start-up temperature on cells/driver_slice.spice (`-netlist` names another, such as an extracted one), with the corner's supply and itarget from spec/driver.tcl.
+It prints one line and writes build/runs/trim_ss_125/report.json with the code, the quiescent current at that code, the untrimmed current at code 8, and the current with the code held at -40, 27 and 125 C.
+An unknown corner, a temperature outside -55 to 175 C, a missing netlist, an ngspice that fails or a bench that prints too little gets one line, exit status 2 and no report.
+
 ## The power sweep
 
 signoff runs benches/pwr.sp at each corner, then `venv/bin/python benches/post/pwr.py` from the project's root with SIGNOFF_DIR, SIGNOFF_F0 and SIGNOFF_RLOAD set.
@@ -217,12 +236,31 @@ A table of every level goes to stderr.
 
 Cin counts the current into the source pin, and with it the pin's own 10.4 kohm to vss, which the bench cannot tell from the current through Cs. On the stand-in of tests/test_pwr_deck.py, with the gate tank of benches/tanks.spice, that reads 4.8 fF low on a gate of 600 fF. The pin's path is linear and its share moves little with drive, so Cin's change stays the gate's own.
 
+## The reference's benches
+
+The slice trims its quiescent current once at start-up, against an off-slice reference, with the four trim pins.
+Every bench that needs full-scale current does the same first: benches/trim_code.spice decodes the four pins from one swept source, Vcode, one dc sweep over the 16 codes finds the code whose quiescent current lies nearest itarget (the lower of two as near), and `alter` sets it without a reset.
+The op at that code prints `trim_code` and the current, and the run stops with an error line where that current moved by more than 1% from the search's (review finding S-5).
+The sp and pwr benches start this way; so do these three:
+
+| bench | prints |
+|---|---|
+| benches/trim.sp | `itail_ma`, the quiescent current at the code found; `itail_untrimmed_ma`, at code 8; `itail_drift_ma` three times, the code held while the die goes to -40, 27 and 125 C (review finding DR-5) |
+| benches/startup.sp | `t_settle_us`, from VDD reaching 90% of a 1 us ramp until the current enters and stays within 2% of the op current at that corner and code; `t_settle_slow_us`, the same after a 10 ms ramp, from VDD settled (R2-4) |
+| benches/psr.sp | `itail_sens_pct_per_v`, the change of the current at the code found from vdd - 0.1 V to vdd + 0.1 V, per volt, over the current at vdd |
+
+The start-up bench runs both transients from every node at 0 V, so nothing but the slice's own start-up can start the reference, and simulates 100 us past the ramp.
+The time of entry into the band is interpolated between the last point outside it and the first inside.
+signoff counts a run that prints no value as no catch of a planted fault, so the fault startup_removed, whose nine runs print no time, stands on signoff/pending with a reason that starts 'tool:'.
+tests/test_bias_benches.py::test_startup_removed_never_starts stands in: it runs the startup bench on the schematic with the fault's patch and expects both ramps' error lines.
+Where the current never stays within 2% before the run ends, it prints no time for that ramp, runs the other, and fails (review finding DR-6). It also fails where the op at the code found carries less than half of itarget, since a reference stuck at zero in the op would make zero its own settled value.
+
 ## The large-signal study
 
 The large-signal study holds candidate stacks under study/large_signal/NAME/, each with its own tanks.
 `make study CANDIDATE=NAME CORNER=ss_hot` runs one through the sp bench at -40, 27 and 125 C and the pwr bench at the corner's temperature, on its schematic, and prints every figure; build/study/NAME/CORNER.txt keeps them with the pwr post script's table of levels.
 An unknown name or corner stops make with one line.
-So does a candidate with the first slice's pins (all but captap): the benches drive the source pins and the gate tank now, and those candidates' figures came from the benches of commit 81539cc.
+So does every candidate now, since the benches drive the trim pins, which none of them has. The first six name commit 81539cc, whose benches gave their figures, and captap names commit c1b708a, whose benches were the last to drive its ibias port.
 A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4, and its drive.spice moves the drive list up when its gain lies below the specification's window.
 
 ## Where things are
@@ -230,15 +268,17 @@ A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4
 | path | what |
 |---|---|
 | bin/henbit, lib/henbit/ | the sizing tool |
-| spec/driver.tcl | the driver's targets, as the specification gives them, for `henbit size driver` |
-| cells/drv_core.spice, drv_io.spice, replica.spice, sizes.tcl | the sizing tool's output, committed; signoff's rebuilt check holds them equal to a fresh run, and tests/test_sizes.py the netlists to the sizes |
+| spec/driver.tcl, spec/bias.tcl | the targets of the driver and of the reference, as the specification gives them, for `henbit size driver` and `henbit size bias` |
+| cells/drv_core.spice, drv_io.spice, replica.spice, sizes.tcl, bias_ref.spice, bias_sizes.tcl | the sizing tool's output, committed; signoff's rebuilt check holds them equal to a fresh run, and tests/test_sizes.py the netlists to the sizes |
 | cells/driver_slice.spice | the top netlist, hand-written; it only connects the subcells |
-| layout/*.tcl | Magic Tcl, one script per cell and the top, reading cells/sizes.tcl; `make layout` writes build/gds/driver_slice.gds |
+| layout/*.tcl | Magic Tcl, one script per cell and the top, reading cells/sizes.tcl and cells/bias_sizes.tcl; `make layout` writes build/gds/driver_slice.gds |
 | benches/sp.sp | the S-parameter bench; benches/post/sp.py its post script |
 | benches/tanks.spice | the benches' tank inductors, the sizing tool's output, committed |
 | benches/cgd.sp, probe_*.sp | the sizing's probes; `make probes CORNER=tt` runs them and judges nothing |
 | signoff/driver.toml | the sign-off configuration; it includes the specification's locked limits |
 | signoff/pending | what is not met or not built yet; CI prints it |
+| benches/trim.sp, startup.sp, psr.sp, trim_code.spice | the reference's benches and the trim pins' decoder |
+| doc/bias_ref.md | the reference's design record |
 | benches/pwr.sp | the power sweep; benches/post/pwr.py its post script; benches/post/settle.py the time constants that the tests hold the settle count to |
 | tests/faults/*.patch | planted faults that signoff applies to a copy of the project |
 | doc/sizing.md | the hand calculation behind every size, and the figures with the runs that made them |
@@ -251,19 +291,24 @@ What exists now:
 - The RF core of the slice, the large-signal study's raised stack with the tapped-capacitor input:
   the cascode pair with C_N, the input's series caps and DC paths, the bias resistors, the common-mode
   damping at the centre tap, the output lift, the raised cascode gate bias, and the cascoded replica
-  with its follower, fed from the port ibias.
+  with its follower.
+- The bias reference that feeds the replica, with its 4-bit start-up trim and DC-coupled start-up.
+  signoff measures the trimmed current, the start-up time, the untrimmed spread, the drift, the
+  mismatch and the supply rejection at the nine corner-temperature points on the extracted slice.
 - Its layout, which signoff's drc, lvs and pex pass.
 - The S-parameter bench and the power sweep. signoff measures gain, K, mu and their common-mode
   twins, OP1dB, Cin change, device stress, spectral lines, AM-PM and efficiency on the extracted slice
   at the three corners, and every row of them is met; the sizing notes give the figures.
-- The fault cn_tripled, which must fail the row k.
+- The faults cn_tripled, which must fail the row k, startup_removed, which takes the start-up device
+  out, and mirror_half_width, which must fail the row itail_trimmed.
 - `henbit gmid`, the sizing tool's device tables, and the gm/ID lookup that reads them.
 - `henbit size driver`, which sizes the slice from spec/driver.tcl and writes its netlists, sizes and tanks; the committed ones are its output.
+- `henbit size bias` (its reference part) and `henbit trim`.
 
 Not built yet:
-- The sub-commands of `henbit` other than gmid and size driver ("henbit-bias: architecture", section 2).
-- The trim, dac, startup and psr benches, the reference, the DAC, the views and the release.
-- K and mu are measured at the one bias point that the ibias port gives, not yet at each DAC code.
+- The other sub-commands of `henbit` and the DAC part of `henbit size bias` ("henbit-bias: architecture", section 2).
+- The DAC and its bench, the views and the release.
+- K and mu are measured at full scale (the reference's current at the trim code found), not yet at each DAC code.
 
 The locked list of open items names every part that is not built or not met yet.
 signoff/pending is the project's narrowed copy of it.

@@ -2,10 +2,11 @@
 
 The reference `bias_ref` (cells/bias_ref.spice) feeds the replica's `ibias` node with the slice's full-scale current.
 It is a beta multiplier on rppd whose current rises with temperature, plus a term on rppd that falls with it, summed, trimmed by four binary bits and mirrored out of a PMOS current source.
-It is drawn at schematic level only. Its place in the slice is in "henbit-bias: architecture", section 1.4.
+`henbit size bias` writes its netlist and sizes (section 11), and layout/bias_ref.tcl draws it above the slice (section 12). Its place in the slice is in "henbit-bias: architecture", section 1.4.
 Devices are named here as in the netlist, without the leading X.
 
-Every figure below comes from a probe deck in benches/ run on 2026-12-20, unless a line says otherwise, with the schematic of the slice (cells/driver_slice.spice) and the bench's tanks, the reference's output driving the slice's `ibias` port.
+Every figure in sections 3 to 8 comes from a probe deck in benches/ run on 2026-12-20 on the design's first netlist, with MS at 26 units, unless a line says otherwise.
+That netlist drew every device as fingers of 10 um and every trim unit as its own 1/10 um device. The present one keeps each device's width and length but draws fewer, wider fingers (section 4), and its own trim table is in section 11. The decks build the slice from its subcells with the reference's output driving the replica's `ibias` node through a 0 V source, and the bench's tanks.
 The tail current is the sum through both drain tank inductors, as the sp bench takes it.
 The nine points are the specification's three corners, each at -40, 27 and 125 C.
 
@@ -25,7 +26,7 @@ The reference has six parts.
 | complementary term | MH, MB, MA, MF, R2 | MA's source-gate voltage across R2, a current that falls with temperature |
 | proportional term | MC | 5/4 of the core's current |
 | sum and trim | MS, MT, MT0 to MT3, switches WT, WT0 to WT3 | the two terms add in the diode MS, and 28 units plus 1, 2, 4 and 8 switched units mirror the sum into the master |
-| output mirror | MM (6 fingers), MO (60 fingers) | ratio 10 from the master to `iout` |
+| output mirror | MM (2 fingers), MO (20 fingers) | ratio 10 from the master to `iout` |
 | start-up and zero state | SU1 to SU4, SD, ST, CP, CN, LP, LN | starts the core from zero, and keeps it at zero when the start-up device is missing |
 
 In normal operation the core runs at about 2.3 uA, the sum at 7.2 uA, the master at 10 uA and the output at 100 uA.
@@ -94,30 +95,33 @@ The span from code 0 to 15 is 43/28 = 1.54, that is 0.778 to 1.194 of code 8.
 
 ## 4. Sizes and the rule that sets each
 
-Every transistor is written as `ng=1 m=N`, and every rppd is one 0.5 um by 20 um unit with b=0, so the layout can place units in common centroids.
+Every transistor is written as `ng=1 m=N`, and every rppd is one 0.5 um by 20 um unit with b=0.
+Each finger becomes its own device in the extraction, and with fingers of 10 um the reference held 364 of the extracted slice's 564 devices, which made every simulation of the slice three to four times slower (section 14).
+We therefore draw each device in as few fingers as its layout allows, 40 um wide in the core and 30 um in the output mirror, with the same total width and length as the first netlist.
+Each trim group is one device whose width is its count of units. The unit is 4/40 um, at the first netlist's W/L of 0.1, because a narrow device carries less current per width. With 1/10 um units as single devices, bit 3's step came out 1.42 times the sum of bits 0 to 2, and at 4/40 um 1.17 times (`henbit size bias` runs of 2026-12-21).
 
 | device | size | rule |
 |---|---|---|
-| MN1 | 4 x 10/4 um | about 0.23 uA per square at the core current, weak to moderate inversion. L = 4 um, because in the sizing runs the core's current moved 8.3 %/V with vdd at L = 1 um, 2.3 %/V at 4 um and 0.35 %/V with the cascodes |
-| MN2 | 32 x 10/4 um | K = 8 times MN1. ln K puts about 70 mV across Rs, far above the pair's offset |
-| MN1C, MN2C | 4 and 32 x 10/1 um | stacked diode cascodes, so MN2's drain sits where MN1's does. The NMOS stack (1.07 to 1.54 V) and the PMOS diode (0.66 to 0.87 V) fit under 3.035 V |
-| MP1, MP2 | 4 x 10/5 um each | 1:1, long for their output resistance |
+| MN1 | 1 x 40/4 um | about 0.23 uA per square at the core current, weak to moderate inversion. L = 4 um, because in the sizing runs the core's current moved 8.3 %/V with vdd at L = 1 um, 2.3 %/V at 4 um and 0.35 %/V with the cascodes |
+| MN2 | 8 x 40/4 um | K = 8 times MN1. ln K puts about 70 mV across Rs, far above the pair's offset |
+| MN1C, MN2C | 1 and 8 x 40/1 um | stacked diode cascodes, so MN2's drain sits where MN1's does. The NMOS stack (1.07 to 1.54 V) and the PMOS diode (0.66 to 0.87 V) fit under 3.035 V |
+| MP1, MP2 | 1 x 40/5 um each | 1:1, long for their output resistance |
 | Rs | 3 units, 30.9 kohm | the core current from the voltage across Rs at the op, 72 mV |
-| MB | 4 x 10/4 um | MN1's copy, so MA is biased at the core current |
-| MA | 4 x 10/1 um | weak inversion, so VSG has the steepest fall with temperature |
+| MB | 1 x 40/4 um | MN1's copy, so MA is biased at the core current |
+| MA | 1 x 40/1 um | weak inversion, so VSG has the steepest fall with temperature |
 | R2 | 15 units, 154 kohm | equal sums at -40 and 125 C at tt (section 3) |
 | MF | 1 x 10/1 um | the follower that holds VSG(MA) across R2. Its own VSG does not enter the current |
-| MH | 4 x 10/1 um | passes the 6.3 to 6.8 uA of the complementary stage with 31 to 35 mV of drop (op probe) |
-| MC | 5 x 10/5 um | 5/4 of the core current, with R2 the temperature balance |
-| MS | 26 units of 1/10 um | sets full scale, 100 uA at code 8 at tt, 27 C |
-| MT, MT0 to MT3 | 28, 1, 2, 4, 8 units of 1/10 um | worst step 1/28 = 3.6% against the 5% aim, span 1.54 against the 1.17 spread and the mismatch. W/L 0.1 keeps the units out of weak inversion for matching, L = 10 um for their output resistance |
-| WT, WT0 to WT3 | one 1/0.6 um switch per unit | each unit sees the same drain, the base group's switches held on. L = 0.6 um, where the kit rates the gate ("henbit-bias: architecture", section 1.2.1) |
-| MM | 6 x 10/1 um | master at a tenth of the output, to keep the reference's own supply near 25 uA |
-| MO | 60 x 10/1 um | headroom first. Each finger carries 1.7 uA, the density of a W/L of 19 at the DAC unit's 3.23 uA ("Design review of the plan", review of the DAC, D-4). L = 1 um |
+| MH | 1 x 40/1 um | passes the 6.3 to 6.8 uA of the complementary stage with 31 to 35 mV of drop (op probe) |
+| MC | 1 x 50/5 um | 5/4 of the core current, with R2 the temperature balance |
+| MS | 26 units, one 104/40 um device | sets full scale, 100 uA at code 8 at tt, 27 C (section 11) |
+| MT, MT0 to MT3 | 28, 1, 2, 4, 8 units, each group one device | worst step 1/28 = 3.6% against the 5% aim, span 1.54 against the 1.17 spread and the mismatch. W/L 0.1 keeps the units out of weak inversion for matching, L = 40 um for their output resistance |
+| WT, WT0 to WT3 | a 4/0.6 um switch per unit, each group one device | each group sees the same drain, the base group's switch held on. L = 0.6 um, where the kit rates the gate ("henbit-bias: architecture", section 1.2.1) |
+| MM | 2 x 30/1 um | master at a tenth of the output, to keep the reference's own supply near 25 uA |
+| MO | 20 x 30/1 um | headroom first. Its 600 um carry 100 uA, the density of a W/L of 19 at the DAC unit's 3.23 uA ("Design review of the plan", review of the DAC, D-4). L = 1 um |
 | CP, CN | 40 x 40 um cap_cmim, 2.4 pF | keep the gate lines at their rails during a 1 us ramp without the start-up device |
-| LP, LN | 32 x 10/1 um each, held off | off-state current above MN2's (32 x 10/4 um) and MP1's at 125 C |
+| LP, LN | 4 x 80/1 um each, held off | off-state current above MN2's (8 x 40/4 um) and MP1's at 125 C |
 | SU1 to SU4 | 0.3/10 um each, in series | a pull-up of 0.47 to 1.15 uA (op probe) |
-| SD | 8 x 10/4 um | twice MN1, pulls `sense` low against the pull-up at every point |
+| SD | 2 x 40/4 um | twice MN1, pulls `sense` low against the pull-up at every point |
 | ST | 0.3/2 um | the start-up device |
 
 ## 5. Trim table at nine points
@@ -253,7 +257,6 @@ All 120 samples trim to within 1.7% of 8 mA, and the codes found stay two codes 
 
 ## 9. What we did not check
 
-- No layout. The common centroid of MM and MO, the units of the trim and the rppd units are not drawn, and nothing here is extracted.
 - The AC stability of the core and of MA's loop. Only the start-up transients show that both settle.
 - Noise, and the reference's response to a supply step or a brown-out after start-up.
 - Ramps other than 1 us and 10 ms, start-up at codes other than 8, and start-up with mismatch.
@@ -282,3 +285,87 @@ SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice
 | benches/probe_bias_mc.sp | 40 mismatch samples at tt from `.param samples` and `seed` |
 
 The copies for the faults were made with `sed '/^XST /d'`, `sed 's/^\(XMO .*\) m=60$/\1 m=30/'` and `sed 's/^\(XMM .*\) m=6$/\1 m=3/'` on cells/bias_ref.spice.
+
+## 11. The sizing tool
+
+`henbit size bias -spec spec/bias.tcl -o build/bias` now writes cells/bias_sizes.tcl and cells/bias_ref.spice (committed, held equal to a fresh run by signoff's rebuilt check).
+It keeps the design's choices of section 4 and sets three counts itself: the trim's base for a worst step of 3.6% (28), R2 for equal tail currents at -40 and 125 C at tt, code 8 (15 units), and MS for 8 mA at code 8 at tt, 27 C (26 units, 8.067 mA).
+Its table of 2026-12-21 spans 7.480 to 8.734 mA at code 8 and finds a code within 1.1% of 8 mA at every point. The steps run from 2.16% to 3.48%, every one positive.
+The netlist also carries the layout's dummies (section 12), so that LVS compares what is drawn.
+
+## 12. The layout
+
+layout/bias_ref.tcl draws the reference from cells/bias_sizes.tcl above the slice's Cb row, across the slice's whole width, from y = 61.5 to 410.3 um.
+driver_slice.tcl reads that file into its own namespace, bias::, apart from the slice's sizes.
+From the bottom: one nwell ring on vdd around all the pmos, one substrate ring on vss around all the nmos, then CP, CN (40 x 40 um each) and the 18 rppd units in a row beside CN.
+
+| group | arrangement |
+|---|---|
+| pmos, first row | MP1, MP2, MC, the output mirror on the axis, MH, MA, MF, each device 2.4 um from the next |
+| MM and MO | one diffusion of 24 fingers of 30/1 um, two fingers to a drain, MM's drain pair in the middle, a dummy finger at each end: `D OOOOOMOOOOO D`; gate contacts on top only |
+| pmos, then | LP turned along its row (80 um long, 4 fingers), then the start-up stack SU at the left |
+| nmos, core row | MN2 (4 fingers), MN1, MN2 (4 fingers), MB, SD, MN1C, MN2C, ST: MN2's halves either side of MN1 |
+| nmos, then | LN turned along its row, then the trim block |
+| trim block | each group one device with its switch beside it in one diffusion, in rows of two from the bottom: dummy and MT0, MT2 and MT3, MT and MS, MT1 and dummy; the right column the left one's mirror image, the switches facing each other across the master line on the axis. The block is 89 um wide and 170 um high |
+
+Pins leave each row on Metal2 to a Metal3 track per net in the channel beside it, and a net in more than one channel has one Metal4 column; the first row of a ring takes the ring's net straight down onto the ring, and the last one up.
+LP's and LN's sources and gates go out to their ring's right side, and the trim groups' sources to the substrate ring's sides.
+In the trim block the facing gate pads of the unit devices are joined on Metal2 in each column, the two columns on Metal3 below MT and MS, and MS's drain onto its own gate pad: that is sum, whose column goes down to MC and MF. The master line comes down on its column onto the mirror's master bus; iout leaves the mirror down the axis on Metal3 onto the replica's ibias plate.
+WT's gate goes to vdd's column on Metal3; trim0 to trim3 are the lower gate pads of WT0 to WT3.
+
+The first pmos row has an nwell tie in every gap between its devices, down to the ring: with fingers of 40 to 50 um its middle is otherwise more than LU.a's 20 um from the ring.
+The drawing needs even counts for MM and MO with MM's drains in the middle, an even count for MN2, and a switch as wide as its unit; a size that breaks one stops the layout build with one line, and so does a row wider than the slice.
+
+`signoff run signoff/driver.toml --only drc,lvs,pex` on 2026-12-21 passes drc, lvs (82 devices and 15 ports) and pex on the whole slice, from cells of the sizes of section 4.
+The slice's bounding box grows from 29,723 to 45,501 um2 (103.9 x 437.9 um in the GDS), most of it the trim block.
+The extracted slice holds 281 devices (97 of them the reference's), 2875 resistors and 984 capacitors, against 564, 5175 and 1153 before; its wiring capacitance is 3131 fF against 2304 fF, 1.07 pF of it from sum to vss: the kit's Magic extraction gives all poly, gates too, 87 aF/um2 to the substrate, and the trim groups' gates on sum are 11,040 um2.
+
+## 13. The replica's loop settles slowly behind the reference
+
+With the reference in place of the bench's ideal source, the bias line settles more slowly after a drive step. The runs of this section used the first netlist, whose output mirror has the present one's widths and lengths.
+One level of the pwr bench at 0 dBm held for 120 cycles on the schematic gives the centre tap inc a time constant of 12.0 cycles at tt and ss_hot and 10.6 at ff_cold, against 2.4 at tt with the ideal source.
+Five time constants then exceed the pwr bench's 30 settle cycles, though the figures read after 30 and after 120 cycles still agree within 0.05 dB and 0.5 degree.
+
+The ibias node carries the output mirror's drain, and the mirror's gate line, the master, moves with it.
+In the same run the ibias node steps by 23 mV and is still 4.4 mV off its final value after 30 cycles, and the master by 1.2 mV, 0.13 mV off after 30 cycles, with a time constant of 15 cycles; 1.2 mV on the master moves the output by about 3.5%.
+The slice of commit c1b708a, fed from the bench's ideal source, reads 2.4 cycles on inc; with 2 pF added from ibias to vdd it reads 24, and with 500 fF it is still moving in its last quarter, so capacitance on that node alone slows the loop.
+
+The attempts, each the time constant of inc and the master in cycles from the same run (scratch decks of 2026-12-20, not kept):
+
+| change to the reference | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| none | 12.0, 15.4 | 12.0, 17.0 | 10.6, 14.0 |
+| 30 um cap_cmim from the master to vdd | 11.8, 16.4 | | |
+| MM and MO at 5 um by 0.5 um, same W/L | 4.8, 6.8 | 8.8, 9.4 | 4.2, 4.4 |
+| that, with the master at three times its current | 9.8, 10.0 | 12.8, 13.2 | 6.8, 8.2 |
+| that, with the master at twice its current | 8.4, 8.6 | 11.2, 11.2 | 7.0, 7.0 |
+| 8 squares of rppd in series with MO's drain | 12.2, 16.2 | 13.4, 17.6 | 11.2, 15.2 |
+| MM and MO at 5 um by 0.5 um with 4 squares in series | 5.6, 6.0 | 7.0, 7.2 | 5.2, 5.8 |
+| MO at 40 and MM at 4 fingers of 5 um by 0.5 um | | 8.0, 8.4 | |
+| MO and MM at 4 um by 0.4 um | | 9.4, 9.6 | |
+
+None holds ss_hot within the six cycles that 30 settle cycles allow, and the shorter devices cost the mirror's matching and output resistance.
+The loop that finding D-1 asks for, which drives the bias line, changes this loop with the DAC; its settling is to be designed with it.
+Until then the tests of the settle count at five time constants are listed misses, and the tests that the figures agree after 30 and 120 cycles stand.
+
+## 14. On the extracted slice
+
+With fingers of 10 um and 1/10 um trim units, the extracted slice held 564 devices, 5175 resistors and 1153 capacitors, against about 200 devices and 2114 resistors without the reference.
+Every simulation slowed with it (an sp run 70 to 160 s against about 20 s, two levels of the pwr deck 444 s against 130 s), and signoff stopped every pwr run at its 30 minutes.
+Smaller references with fewer devices of other sizes failed on the schematic (with MN1 at one finger the op at tt, -40 C found a second operating point 13% below the trim search's, and with two fingers the start-up failed at ss_hot, -40 C), so we kept the sizes and drew fewer, wider fingers (section 4).
+
+The present extraction holds 281 devices, 2875 resistors and 984 capacitors (section 12).
+Each bench on it at tt, 27 C, one core each with five other runs beside it on 2026-12-21:
+
+| bench | default solver | KLU |
+|---|---|---|
+| sp | 65 s | 23 s, the same touchstone files to their last digit |
+| trim | 32 s | 15 s, the same currents within 2 nA |
+| startup, both ramps | 150 to 165 s a point | 29 to 47 s a point, the same times within 0.03 us |
+| pwr, two levels | 179 s (4390 time points, 11271 iterations) | stopped at 15 ps on a too small time step |
+
+The pwr deck's two levels took 88 s on the slice of commit d891635 with the same count of time points, so each iteration costs 1.7 times as much.
+trim, psr and startup now run with KLU. The sp bench keeps the default solver: with KLU, the operating point of every sp analysis fell back on ngspice's transient op in signoff's runs, and at tt, -40 C it landed on another current. The pwr deck keeps the default solver and takes at most 32 steps a cycle instead of 64, with its post script reading each peak between time points. A whole pwr run then took 700 to 760 s a corner against 1250 to 1330 s at 64 steps. Its figures moved by at most 0.02 dB of gain and OP1dB, 0.11 degree of AM-PM, 0.9 dB of spectral line and 11 mV of stress peak, low, once the post script took each phasor through a cubic spline of the time points.
+
+On the schematic, the slow ramp stopped with "Timestep too small" on ngate at 6.14 ms, ss_hot, -40 C, where the core turns on regeneratively. A tenfold tighter reltol for that ramp alone carries it through at all nine points, and so do the trapezoidal rule, a smaller time step and a lower shunt; gear with maxord 2 did not.
+The fast ramp keeps gear at the default reltol and a step of at most 50 ns; the time of entry into the band is interpolated between samples.

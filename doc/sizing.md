@@ -164,8 +164,9 @@ caught. Gain at each corner's own temperature; K, mu and their common-mode twins
   ff_cold.
 - The least K lies at ss_hot, -40 C, at 2.4 GHz; the least kcm at tt, -40 C, at 1.59 GHz. The
   least mu lies at 0.1 GHz at every point, where the output is nearly lossless; Rt sets it.
-- K and mu are measured at the one bias that the ibias port gives (8 mA); per code 0 to 31 they
-  arrive with the DAC.
+- K and mu were measured at the one bias that the ibias port gave (8 mA); the slice now takes its
+  full-scale current from the reference at the trim code found (section 16), and per code 0 to 31
+  they arrive with the DAC.
 - Area: 9161 um2, against 12592 um2 for the first slice.
 - The hand-drawn slice of commit 464a1e3 read 16.63, 14.61 and 17.54 dB and least K of 7.96, 14.98
   and 3.83 in its CI run ending 2026-12-20 at 12:27: C_N at 7.95 um sits nearer the neutral point
@@ -221,8 +222,9 @@ measured for 4. The tests fit the same networks at the three corners on the sche
 ff_cold on the extracted slice, hold the count to five time constants of the slowest, and compare
 one level after 30 and after 120 cycles.
 
-Time step. The transient takes at most 64 steps a cycle, and the post script integrates each vector
-over the simulator's own time points, exact for straight segments. At 128 steps a cycle the output
+Time step. Until the reference came into the slice, the transient took at most 64 steps a cycle,
+and the post script integrated each vector over the simulator's own time points, exact for straight
+segments. At 128 steps a cycle the output
 at -5 dBm moved by 0.001 dB and 0.26 degrees (tt, the first slice's extracted netlist, commit
 0f8c1fc, run on 2026-12-19 at 23:30). The deck uses ngspice's default solver. KLU ran the first
 slice in 60% of its time, but on this slice's extracted netlist at tt it stopped 8 ps into the
@@ -245,6 +247,15 @@ pytest 335 s after signoff and 29 s for its run's tests) and 1128 s on 8 (spec g
 
 Other simulations ran on the machine during both, on its other six cores during the 2-core run
 and beside the 8-core run.
+
+With the reference, each iteration of the transient costs 1.7 times as much, and at 64 steps a
+cycle one corner took 1250 to 1330 one-core seconds (the reference's design record, section 14).
+The deck now takes at most 32 steps a cycle, and the post script takes each phasor through a cubic
+spline of the time points and each peak from a parabola through the largest point and its
+neighbours. Against 64 steps, the extracted slice's gain and OP1dB moved by at most 0.02 dB, AM-PM
+by 0.11 degree, the spectral lines by 0.9 dB and the stress peak by 11 mV, low. The linear
+stand-in of tests/test_pwr_deck.py reads 0.068 dB more output power and 23 mV more drain peak than
+by hand, against 0.05 dB and 10 mV allowed (0.017 dB at 64 steps): two listed misses.
 
 ## 14. The raised stack and the tapped-capacitor input
 
@@ -381,3 +392,39 @@ loads the tapped input more. Signoff judges the extracted slice, and the tool pr
 The tool's other figures against the same run: the peak model gives M3 3.40 V at ff_cold where the
 pwr bench reads 3.41 V, and its OP1dB at the trough's edge lies 2.05, 1.27 and 1.89 dB below the
 simulated OP1dB at tt, ss_hot and ff_cold. tests/test_size_driver.py holds these too.
+
+## 16. With the reference
+
+The slice now takes its full-scale current from the reference (the reference's design record) at
+the trim code that each bench's search finds, in place of the ibias port. signoff's figures on the
+extracted slice in the CI run of commit RUNID, each a corner at -40, 27 and 125 C:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| trim code found | 9, 8, 8 | 11, 11, 11 | 6, 6, 6 |
+| itail_trimmed (mA) | 8.090, 7.946, 7.919 | 7.983, 8.024, 7.968 | 8.041, 8.103, 8.101 |
+| itail_untrimmed, code 8 (mA) | 7.891, 7.946, 7.919 | 7.405, 7.440, 7.385 | 8.525, 8.591, 8.588 |
+| startup (us) | 3.86, 4.16, 4.83 | 4.28, 4.57, 5.25 | 3.56, 3.83, 4.47 |
+| least K | 39.5, 57.8, 142 | 4.40, 4.99, 6.17 | 5.34, 6.20, 8.26 |
+| least mu | 1.041, 1.040, 1.040 | 1.037, 1.037, 1.036 | 1.045, 1.045, 1.044 |
+| least K, common mode | 1.87, 2.16, 2.70 | 1.94, 2.21, 2.78 | 1.85, 2.10, 2.59 |
+
+At the corners' own temperatures:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gain (dB) | 16.64 | 14.63 | 17.59 |
+| OP1dB (dBm) | 9.73 | 9.00 | 9.49 |
+| Cin change (%) | 1.25 | 0.80 | 0.70 |
+| device stress (V) | 3.17 | 2.85 | 3.40 |
+| spectral line (dBc) | -85.0 | -77.7 | -81.4 |
+| AM-PM (degree) | 0.62 | 2.64 | 3.20 |
+| supply rejection (%/V) | 2.61 | 3.08 | 7.04 |
+
+The trimmed current lies within 1.3% of 8 mA at every point, and 40 mismatch samples at tt give
+7.898 to 8.099 mA. Holding the start-up code while the die goes to the other temperatures gives
+7.891 to 8.149 mA. Every row is met. The spectral lines lie 20 dB above those of the ideal source
+(-102 to -106 dBc). They sit at a quarter and three quarters of f0, the resolution of the four
+measured cycles, where a bias still moving within them shows; the bias line settles behind the
+reference more slowly than the settle count (the reference's design record, section 13). They stay
+18 dB inside the limit of -60 dBc.
