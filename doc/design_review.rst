@@ -87,10 +87,11 @@ cases, are in "Design review of the plan".
        splits a gate's current between the pin and the tank, so that reading either alone fails.
    * - DR-10
      - the signoff run breaks the CI budget
-     - covered for the pwr bench; open for the trim and dac benches
-     - One transient a corner, 16 levels, each held for 30 cycles and 4 measured; I-2 gives the
-       count. ``.ci/run`` prints its wall time: 2604 s on 2 cores and 1251 s on 8 (sizing notes,
-       section 13). No test runs a deck that signoff runs in the same ``make test``.
+     - covered for the pwr, trim, startup and psr benches; open for the dac bench
+     - One transient a corner, 16 levels, each held for 30 cycles and 4 measured at 32 steps a
+       cycle; I-2 gives the count. trim, startup and psr run with KLU. ``.ci/run`` prints its wall
+       time (sizing notes, section 13). No test runs a deck that signoff runs in the same
+       ``make test``.
    * - DR-11
      - fault sub-runs time out
      - covered for cn_tripled; open for the other faults

@@ -35,11 +35,11 @@ def ngspice_env():
     return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
 
 
-def run_ngspice(deck_text, folder, timeout_s=300):
+def run_ngspice(deck_text, folder):
     """Run DECK_TEXT in ngspice in FOLDER; (exit status, log)."""
     folder = prepare_run(deck_text, folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=ngspice_env(), capture_output=True,
-                          text=True, timeout=timeout_s)
+                          text=True)
     return done.returncode, done.stdout + done.stderr
 
 

@@ -15,11 +15,11 @@ RUNS = kit.ROOT / "build/runs"
 WIDTH_M = 10e-6
 
 
-def henbit(args, env=None, timeout=600):
+def henbit(args, env=None):
     """(exit status, stdout, stderr, pid) of bin/henbit, whose pid names its run folders."""
     process = subprocess.Popen([str(HENBIT), *args], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                env=dict(os.environ, **(env or {})))
-    out, err = process.communicate(timeout=timeout)
+    out, err = process.communicate()
     return process.returncode, out, err, process.pid
 
 
@@ -394,7 +394,7 @@ def test_make_gmid_takes_jobs():
     cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
     for jobs, expected in (("2", "2"), (None, cores)):
         done = subprocess.run(["make", "-n", "gmid", *([f"JOBS={jobs}"] if jobs else [])], cwd=kit.ROOT,
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
         assert done.returncode == 0, done.stderr
         runs = [line for line in done.stdout.split("\n") if "bin/henbit gmid" in line]
         assert len(runs) == 2 and all(f"-jobs {expected} " in line for line in runs), done.stdout

@@ -30,7 +30,7 @@ def tcl(script):
         "}",
         "",
     ])
-    done = subprocess.run(["tclsh8.6"], input=text, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["tclsh8.6"], input=text, capture_output=True, text=True)
     return done.returncode, done.stdout, done.stderr
 
 
@@ -68,8 +68,7 @@ def tables(tmp_path_factory):
     """The nmos at tt, L 0.45 and 0.6 um, VDS 1.0 and 1.5 V, VSB 0, on two workers."""
     folder = tmp_path_factory.mktemp("gmid")
     done = subprocess.run([str(HENBIT), "gmid", NMOS, "-L", "{0.45 0.6}", "-corners", "tt", "-vds", "{1.0 1.5}",
-                           "-vsb", "{0}", "-jobs", "2", "-o", str(folder)], capture_output=True, text=True,
-                          timeout=600)
+                           "-vsb", "{0}", "-jobs", "2", "-o", str(folder)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return folder
 

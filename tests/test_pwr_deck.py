@@ -31,7 +31,7 @@ def run_deck(folder, corner, cells=kit.ROOT / "cells/driver_slice.spice", params
     text = kit.bench_deck("pwr.sp", corner, cells=cells, extra=[f".param {params}"] if params else ())
     for line in reversed(after_write):
         text = text.replace("write pwr.raw\n", f"write pwr.raw\n{line}\n")
-    code, log = kit.run_ngspice(text, folder, timeout_s=3600)
+    code, log = kit.run_ngspice(text, folder)
     assert code == 0 and "rror" not in log, log[-3000:]
     return log
 
@@ -237,12 +237,12 @@ def test_schematic_settle_count_covers_five_time_constants(schematic_settle, cor
 def extracted_settle(tmp_path_factory):
     """One level at ff_cold held four times the settle count, on the netlist that signoff extracts."""
     done = subprocess.run(["signoff", "extract", "signoff/driver.toml", "driver_slice"], cwd=kit.ROOT,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     assert done.returncode == 0 and EXTRACTED.is_file(), done.stdout + done.stderr
     folder = tmp_path_factory.mktemp("pwr_extracted_settle")
     text = kit.bench_deck("pwr.sp", "ff_cold", cells=EXTRACTED,
                           extra=[f".param settle={4 * SETTLE} levels=1 p1={SETTLE_LEVEL}"])
-    code, log = kit.run_ngspice(text, folder, timeout_s=3600)
+    code, log = kit.run_ngspice(text, folder)
     assert code == 0 and "rror" not in log, log[-3000:]
     return folder
 

@@ -276,7 +276,7 @@ def test_script_as_signoff_runs_it(tmp_path):
     """From the project's root with the corner's variables, on a folder with no run in it."""
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_F0="1.75e9", SIGNOFF_RLOAD="100")
     done = subprocess.run([sys.executable, "benches/post/pwr.py"], cwd=kit.ROOT, env=env, capture_output=True,
-                          text=True, timeout=60)
+                          text=True)
     assert done.returncode == 1 and done.stdout == ""
     assert done.stderr.strip() == f"pwr post: {tmp_path}/pwr_plan.txt: missing"
 

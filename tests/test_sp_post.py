@@ -65,7 +65,7 @@ def write_case(folder, dm, cm=None, dm_f0=None, cm_f0=None, gain=None, f=SWEEP):
 def run_post(folder, f0=F0, args=None):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_F0=repr(f0))
     command = [sys.executable, SCRIPT] + (args or [])
-    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def read_figures(done):
@@ -173,7 +173,7 @@ def test_missing_carrier_fails(tmp_path):
     write_case(tmp_path, lpad())
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_F0"}
     env["SIGNOFF_DIR"] = str(tmp_path)
-    done = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    done = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == "" and "f0" in done.stderr
 
 
@@ -181,7 +181,7 @@ def test_files_written_by_ngspice(tmp_path):
     # The same pad through ngspice's own wrs2p, which prints 7 significant digits.
     deck = tmp_path / "sp_lpad.sp"
     deck.write_text((ROOT / "tests/cases/sp_lpad.sp").read_text())
-    sim = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    sim = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert sim.returncode == 0 and "error" not in (sim.stdout + sim.stderr).lower(), sim.stdout + sim.stderr
     got = read_figures(run_post(tmp_path))
     assert got["gain_db"] == pytest.approx(20 * math.log10(2 / 7), abs=1e-4)

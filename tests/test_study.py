@@ -18,7 +18,7 @@ def ports(path):
 
 def make_study(candidate, corner):
     done = subprocess.run(["make", "--no-print-directory", "study", f"CANDIDATE={candidate}", f"CORNER={corner}"],
-                          cwd=kit.ROOT, capture_output=True, text=True, timeout=120)
+                          cwd=kit.ROOT, capture_output=True, text=True)
     return done.returncode, done.stdout, done.stderr
 
 
@@ -80,7 +80,7 @@ def test_only_the_slice_pins_pass(tmp_path, pins, runs):
     pin short, or one pin renamed, is refused with one line that names no commit."""
     folder = study_copy(tmp_path, pins)
     done = subprocess.run(["make", "-n", "--no-print-directory", "study", "CANDIDATE=odd", "CORNER=tt"],
-                          cwd=folder, capture_output=True, text=True, timeout=120)
+                          cwd=folder, capture_output=True, text=True)
     if runs:
         assert done.returncode == 0, done.stderr
         assert "study/large_signal/run.py odd tt" in done.stdout

@@ -397,7 +397,8 @@ simulated OP1dB at tt, ss_hot and ff_cold. tests/test_size_driver.py holds these
 
 The slice now takes its full-scale current from the reference (the reference's design record) at
 the trim code that each bench's search finds, in place of the ibias port. signoff's figures on the
-extracted slice in the CI run of commit RUNID, each a corner at -40, 27 and 125 C:
+extracted slice in the CI run of commit 46a6732 on two cores, 2026-12-21, each a corner at -40, 27
+and 125 C:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -405,7 +406,7 @@ extracted slice in the CI run of commit RUNID, each a corner at -40, 27 and 125 
 | itail_trimmed (mA) | 8.090, 7.946, 7.919 | 7.983, 8.024, 7.968 | 8.041, 8.103, 8.101 |
 | itail_untrimmed, code 8 (mA) | 7.891, 7.946, 7.919 | 7.405, 7.440, 7.385 | 8.525, 8.591, 8.588 |
 | startup (us) | 3.86, 4.16, 4.83 | 4.28, 4.57, 5.25 | 3.56, 3.83, 4.47 |
-| least K | 39.5, 57.8, 142 | 4.40, 4.99, 6.17 | 5.34, 6.20, 8.26 |
+| least K | 39.4, 57.9, 151 | 4.41, 5.00, 6.18 | 5.34, 6.20, 8.25 |
 | least mu | 1.041, 1.040, 1.040 | 1.037, 1.037, 1.036 | 1.045, 1.045, 1.044 |
 | least K, common mode | 1.87, 2.16, 2.70 | 1.94, 2.21, 2.78 | 1.85, 2.10, 2.59 |
 
@@ -418,7 +419,7 @@ At the corners' own temperatures:
 | Cin change (%) | 1.25 | 0.80 | 0.70 |
 | device stress (V) | 3.17 | 2.85 | 3.40 |
 | spectral line (dBc) | -85.0 | -77.7 | -81.4 |
-| AM-PM (degree) | 0.62 | 2.64 | 3.20 |
+| AM-PM (degree) | 0.62 | 2.65 | 3.20 |
 | supply rejection (%/V) | 2.61 | 3.08 | 7.04 |
 
 The trimmed current lies within 1.3% of 8 mA at every point, and 40 mismatch samples at tt give
