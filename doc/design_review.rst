@@ -87,7 +87,7 @@ cases, are in "Design review of the plan".
        splits a gate's current between the pin and the tank, so that reading either alone fails.
    * - DR-10
      - the signoff run breaks the CI budget
-     - covered for the pwr, trim, startup and psr benches; open for the dac bench
+     - open: with the reference, ``.ci/run`` on two cores took 3640 s, 40 s past the budget
      - One transient a corner, 16 levels, each held for 30 cycles and 4 measured at 32 steps a
        cycle; I-2 gives the count. trim, startup and psr run with KLU. ``.ci/run`` prints its wall
        time (sizing notes, section 13). No test runs a deck that signoff runs in the same

@@ -257,6 +257,13 @@ by 0.11 degree, the spectral lines by 0.9 dB and the stress peak by 11 mV, low. 
 stand-in of tests/test_pwr_deck.py reads 0.068 dB more output power and 23 mV more drain peak than
 by hand, against 0.05 dB and 10 mV allowed (0.017 dB at 64 steps): two listed misses.
 
+`.ci/run` on a clean clone of commit 46a6732 under `taskset -c 0,1`, with the reference, took
+3640 s, 40 s past the budget of 60 minutes: set-up and build 12 minutes (the twelve device tables
+6.5 of them), signoff's spec group 2156 s (the three pwr runs 828 to 862 s each), its faults 600 s,
+and pytest's two halves at nice 19 another 5 minutes after signoff and 73 s for its run's tests.
+One test failed there: its ngspice run at nice 19 beside signoff overran the tests' limit of 300 s.
+The tests now set no time limit of their own.
+
 ## 14. The raised stack and the tapped-capacitor input
 
 The first slice (commit 4c27a7b) missed OP1dB at ss_hot (+6.94 dBm) and device stress (M3 at
