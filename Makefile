@@ -68,7 +68,7 @@ cells: netlists
 	cp $(addprefix $(BIAS)/,bias_sizes.tcl bias_ref.spice) cells/
 
 # signoff's bench runs get the cores first. With four cores or more, signoff takes all but two and
-# pytest runs beside it on those two; with fewer, pytest runs after signoff. The tests marked
+# pytest runs beside it on those two; with fewer, pytest runs beside it at nice 19. The tests marked
 # signoff_run read signoff's run, so they always come last. Either failing fails the target;
 # pytest's output follows signoff's, and signoff/pending is printed whenever signoff ran.
 PYTEST := venv/bin/python -m pytest -q

@@ -134,9 +134,9 @@ def fourier(t, y, f, t0, t1):
     the straight segments between those are integrated exactly. Straight segments through the
     time points alone would read a sine at 32 points a cycle 0.32% low.
     """
-    tt, yy = clip(t, y, t0, t1)
-    tt = np.linspace(t0, t1, 16 * (len(tt) - 1) + 1)
-    yy = CubicSpline(*clip(t, y, t0, t1))(tt)
+    points, values = clip(t, y, t0, t1)
+    tt = np.linspace(t0, t1, 16 * (len(points) - 1) + 1)
+    yy = CubicSpline(points, values)(tt)
     w = 2 * math.pi * f
     ea, eb = np.exp(-1j * w * tt[:-1]), np.exp(-1j * w * tt[1:])
     slope = np.diff(yy) / np.diff(tt)
