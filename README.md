@@ -239,6 +239,7 @@ Cin counts the current into the source pin, and with it the pin's own 10.4 kohm 
 ## The reference's benches
 
 The slice trims its quiescent current once at start-up, against an off-slice reference, with the four trim pins.
+A search on silicon must let the current settle after each code change before it compares it, because the bias loops take microseconds to settle, and the benches' dc sweep compares settled currents.
 Every bench that needs full-scale current does the same first: benches/trim_code.spice decodes the four pins from one swept source, Vcode, one dc sweep over the 16 codes finds the code whose quiescent current lies nearest itarget (the lower of two as near), and `alter` sets it without a reset.
 The op at that code prints `trim_code` and the current, and the run stops with an error line where that current moved by more than 1% from the search's (review finding S-5).
 The sp and pwr benches start this way; so do these three:
