@@ -59,9 +59,16 @@ XMC sum pgate vdd vdd sg13_hv_pmos w=50.0u l=5.0u ng=1 m=1
 
 * Sum and trim
 * Every group has its switch, the base group's held on, so that all groups see the same drain.
-XMS sum sum vss vss sg13_hv_nmos w=104.0u l=40.0u ng=1 m=1
-XMT unit sum vss vss sg13_hv_nmos w=112.0u l=40.0u ng=1 m=1
-XWT master vdd unit vss sg13_hv_nmos w=112.0u l=0.6u ng=1 m=1
+* MS and the base group stand in segments, each of the base group's with its own switch.
+XMS sum sum vss vss sg13_hv_nmos w=26.0u l=40.0u ng=1 m=4
+XMT_1 unit_1 sum vss vss sg13_hv_nmos w=28.0u l=40.0u ng=1 m=1
+XWT_1 master vdd unit_1 vss sg13_hv_nmos w=28.0u l=0.6u ng=1 m=1
+XMT_2 unit_2 sum vss vss sg13_hv_nmos w=28.0u l=40.0u ng=1 m=1
+XWT_2 master vdd unit_2 vss sg13_hv_nmos w=28.0u l=0.6u ng=1 m=1
+XMT_3 unit_3 sum vss vss sg13_hv_nmos w=28.0u l=40.0u ng=1 m=1
+XWT_3 master vdd unit_3 vss sg13_hv_nmos w=28.0u l=0.6u ng=1 m=1
+XMT_4 unit_4 sum vss vss sg13_hv_nmos w=28.0u l=40.0u ng=1 m=1
+XWT_4 master vdd unit_4 vss sg13_hv_nmos w=28.0u l=0.6u ng=1 m=1
 XMT0 bit0 sum vss vss sg13_hv_nmos w=4.0u l=40.0u ng=1 m=1
 XWT0 master trim0 bit0 vss sg13_hv_nmos w=4.0u l=0.6u ng=1 m=1
 XMT1 bit1 sum vss vss sg13_hv_nmos w=8.0u l=40.0u ng=1 m=1

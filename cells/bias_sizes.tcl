@@ -43,11 +43,13 @@ set ct_l 1.0
 set mc_wf 50.0
 
 # Sum and trim: MS takes the sum; the master takes trim_base units and 1, 2, 4, 8 switched units.
-# Each group is one device of its units' width, with a switch of the same number of units.
+# Each group is one device of its units' width, with a switch of the same number of units; MS and
+# the base group are trim_segments such devices each, none wider than 32.0 um.
 set unit_w 4.0
 set unit_l 40.0
 set sum_units 26
 set trim_base 28
+set trim_segments 4
 set switch_w 4.0
 set switch_l 0.6
 set trim_dummy_w 8.0

@@ -85,13 +85,15 @@ proc draw_mirror {xc yc} {
 
 # Each group is one device: a switched group is its unit device with its switch beside it in one
 # diffusion, the contact between them the group's node; MS and the dummies are the unit device
-# alone. The groups stand in rows of two, the right column the left one's mirror image, switches
-# facing each other across the master line; from the bottom, a dummy and MT0, MT2 and MT3, MT and
-# MS, MT1 and a dummy.
+# alone. MS and the base group MT stand in trim_segments rows, a segment in each. The groups stand
+# in rows of two, the right column the left one's mirror image, switches facing each other across
+# the master line; from the bottom, a dummy and MT0, MT2 and MT3, the segments of MT and MS, MT1
+# and a dummy.
 proc draw_trim_devices {} {
     global rf
     require_fit [expr {$::bias::unit_w == $::bias::switch_w}] "a trim group and its switch need one width"
-    set rf(trim_rows) {{dummy bit0} {bit2 bit3} {unit sum} {bit1 dummy}}
+    set rf(trim_rows) [concat {{dummy bit0} {bit2 bit3}} [lrepeat $::bias::trim_segments {unit sum}] \
+        {{bit1 dummy}}]
     set rf(trim_contact) [expr {$::bias::unit_l / 2.0 + 0.19}]
     set rf(trim_switch) [expr {$rf(trim_contact) + 0.19 + $::bias::switch_l / 2.0}]
     set rf(trim_drain) [expr {$rf(trim_switch) + $::bias::switch_l / 2.0 + 0.19}]
@@ -115,8 +117,8 @@ proc draw_trim_devices {} {
 proc trim_width {kind} {
     switch -glob $kind {
         dummy {return $::bias::trim_dummy_w}
-        sum {return [expr {$::bias::sum_units * $::bias::unit_w}]}
-        unit {return [expr {$::bias::trim_base * $::bias::unit_w}]}
+        sum {return [expr {double($::bias::sum_units) * $::bias::unit_w / $::bias::trim_segments}]}
+        unit {return [expr {double($::bias::trim_base) * $::bias::unit_w / $::bias::trim_segments}]}
         bit* {return [expr {(1 << [string index $kind end]) * $::bias::unit_w}]}
     }
 }
@@ -148,8 +150,8 @@ proc plan_trim_block {} {
 
 # Outer contacts onto the ring's sides, vss; the switches' drains onto the master line on Metal1
 # on the axis; in each column the facing gate pads of the unit devices joined on Metal2, and the
-# columns joined on Metal3 under MT and MS, with MS's drain, sum. The switches' pads are
-# lengthened outward to Metal2's area; trim0 to trim3 take the lower ones.
+# columns joined on Metal3 under the lowest segments of MT and MS, with MS's drains, sum. The
+# switches' pads are lengthened outward to Metal2's area; trim0 to trim3 take the lower ones.
 proc draw_trim_block {group yc} {
     global rf
     set pad [expr {($::bias::unit_l - 0.22) / 2.0}]
@@ -191,23 +193,22 @@ proc draw_trim_block {group yc} {
                     }
                 }
             }
-            set at($kind,$s) [list $y $h]
         }
     }
 
-    # sum within each column, then across under MT and MS
+    # sum within each column, then across under the lowest segments of MT and MS
     foreach s {-1 1} {
         set xu [expr {$s * $rf(trim_unit)}]
-        set prev ""
-        foreach row $rf(trim_rows) {
-            set kind [lindex $row [expr {$s < 0 ? 0 : 1}]]
-            if {$prev ni {"" dummy} && $kind ne "dummy"} {
-                lassign $at($prev,$s) y0 h0
-                lassign $at($kind,$s) y1 h1
-                paint_rect m2 [expr {$xu - $pad}] [expr {$y0 + $h0 + 0.075}] [expr {$xu + $pad}] \
-                    [expr {$y1 - $h1 - 0.075}]
+        set column [expr {$s < 0 ? 0 : 1}]
+        foreach below [lrange $rf(trim_rows) 0 end-1] above [lrange $rf(trim_rows) 1 end] \
+                y0 [lrange $rf(trim_y) 0 end-1] y1 [lrange $rf(trim_y) 1 end] {
+            set lower [lindex $below $column]
+            set upper [lindex $above $column]
+            if {"dummy" ni [list $lower $upper]} {
+                set top [expr {$yc + $y0 + [trim_width $lower] / 2.0 + 0.075}]
+                set bottom [expr {$yc + $y1 - [trim_width $upper] / 2.0 - 0.075}]
+                paint_rect m2 [expr {$xu - $pad}] $top [expr {$xu + $pad}] $bottom
             }
-            set prev $kind
         }
     }
     set k [lsearch -index 0 $rf(trim_rows) unit]
@@ -224,6 +225,14 @@ proc draw_trim_block {group yc} {
     paint_wire m1 0.6 0 $y0 0 [tcl::mathfunc::max {*}$switched]
     paint_via_stack 1 4 -0.3 [expr {$y0 - 0.3}] 0.3 [expr {$y0 + 0.3}]
     lappend rf(points,master) $y0
+
+    # A substrate tie along each gap between rows, from the ring's sides to short of the master line
+    foreach y1 [lrange $rf(trim_y) 0 end-1] h1 [lrange $rf(trim_h) 0 end-1] \
+            y2 [lrange $rf(trim_y) 1 end] h2 [lrange $rf(trim_h) 1 end] {
+        set y [expr {$yc + ($y1 + $h1 + $y2 - $h2) / 2.0}]
+        draw_tie substrate $rf(ring,$group,x0) [expr {$y - 0.25}] -0.6 [expr {$y + 0.25}]
+        draw_tie substrate 0.6 [expr {$y - 0.25}] $rf(ring,$group,x1) [expr {$y + 0.25}]
+    }
 }
 
 # Rows of devices
@@ -540,12 +549,15 @@ proc draw_rows {} {
             }
         }
 
-        # The first pmos row, as tall as its devices, ties its well in every gap down to the ring,
-        # so that no P+ is more than LU.a's 20 um from a tie
-        if {$kind eq "pmos" && $rf(ring,$group,first) eq $name} {
+        # The first row of a ring, as tall as its devices, has a tie in every gap down to the ring,
+        # so that no P+ in the well is more than LU.a's 20 um from a well tie, and no N+ more
+        # than LU.b's 20 um from a substrate tie
+        if {$rf(ring,$group,first) eq $name} {
+            set tie [expr {$kind eq "pmos" ? "well" : "substrate"}]
             foreach p [lrange $rf(row,$name,placed) 0 end-1] {
                 lassign $p cell nets xc
-                draw_well_tap [expr {$xc + $rf($cell,edge) + $rf(gap) - 0.95}] $rf(ring,$group,y1) \
+                set x [expr {$xc + $rf($cell,edge) + $rf(gap) - 0.95}]
+                draw_tie $tie [expr {$x - 0.25}] $rf(ring,$group,y1) [expr {$x + 0.25}] \
                     [expr {$yc + $rf(row,$name,up)}]
             }
         }

@@ -189,11 +189,24 @@ proc draw_well_ring {x1 y1 x2 y2} {
     paint_rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
 }
 
-# An nwell tie along x from y1 to y2, drawn as a side of draw_well_ring, inside its well.
-proc draw_well_tap {x y1 y2} {
-    paint_rect m1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-    paint_rect hvnsc [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
-    paint_rect hvnsd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+# A tie drawn as a side of a ring: diffusion over the rectangle, which is 0.5 um across, and
+# contacts to Metal1 along its middle. kind well is an nwell tie inside draw_well_ring's well,
+# kind substrate a p+ tie as draw_sub_ring's.
+proc draw_tie {kind x1 y1 x2 y2} {
+    set diffusion [dict get {well hvnsd substrate hvpsd} $kind]
+    set contact [dict get {well hvnsc substrate hvpsc} $kind]
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    if {abs($x2 - $x1) < abs($y2 - $y1)} {
+        paint_rect m1 [expr {$xm - 0.08}] $y1 [expr {$xm + 0.08}] $y2
+        paint_rect $contact [expr {$xm - 0.08}] [expr {min($y1, $y2) + 0.3}] [expr {$xm + 0.08}] \
+            [expr {max($y1, $y2) - 0.3}]
+    } else {
+        paint_rect m1 $x1 [expr {$ym - 0.08}] $x2 [expr {$ym + 0.08}]
+        paint_rect $contact [expr {min($x1, $x2) + 0.3}] [expr {$ym - 0.08}] [expr {max($x1, $x2) - 0.3}] \
+            [expr {$ym + 0.08}]
+    }
+    paint_rect $diffusion $x1 $y1 $x2 $y2
 }
 
 # Two devices in one diffusion: dev2 placed dx to the right of dev1, sharing dev1's right contact,

@@ -102,16 +102,28 @@ def test_reference_follows_its_sizes(name, width, count, length):
 
 
 def test_reference_core_and_trim_groups():
-    """Each trim group is one device, its width its count of units, and its switch alike."""
+    """Each bit's group is one device, its width its count of units, and its switch alike; MS and the
+    base group are trim_segments devices that add up to their counts, each 32 um wide at most."""
     assert BIAS["XMN2"]["m"] == BIAS_SIZES["ref_k"] * BIAS_SIZES["mn1_nf"]
-    unit, switch = BIAS_SIZES["unit_w"], BIAS_SIZES["switch_w"]
-    groups = {"XMS": BIAS_SIZES["sum_units"], "XMT": BIAS_SIZES["trim_base"],
-              **{f"XMT{bit}": 2 ** bit for bit in range(4)}}
-    for name, units in groups.items():
-        assert (BIAS[name]["w"], BIAS[name]["l"], BIAS[name]["m"]) == pytest.approx(
-            (units * unit, BIAS_SIZES["unit_l"], 1))
-    for name, units in [("XWT", BIAS_SIZES["trim_base"]), *((f"XWT{bit}", 2 ** bit) for bit in range(4))]:
-        assert (BIAS[name]["w"], BIAS[name]["l"], BIAS[name]["m"]) == pytest.approx(
-            (units * switch, BIAS_SIZES["switch_l"], 1))
+    unit, switch, length = BIAS_SIZES["unit_w"], BIAS_SIZES["switch_w"], BIAS_SIZES["unit_l"]
+    for bit in range(4):
+        assert (BIAS[f"XMT{bit}"]["w"], BIAS[f"XMT{bit}"]["l"], BIAS[f"XMT{bit}"]["m"]) == pytest.approx(
+            (2 ** bit * unit, length, 1))
+        assert (BIAS[f"XWT{bit}"]["w"], BIAS[f"XWT{bit}"]["l"], BIAS[f"XWT{bit}"]["m"]) == pytest.approx(
+            (2 ** bit * switch, BIAS_SIZES["switch_l"], 1))
+
+    segments = int(BIAS_SIZES["trim_segments"])
+    assert segments >= 1
+    assert (BIAS["XMS"]["w"] * BIAS["XMS"]["m"], BIAS["XMS"]["l"], BIAS["XMS"]["m"]) == pytest.approx(
+        (BIAS_SIZES["sum_units"] * unit, length, segments))
+    base = [name for name in BIAS if re.fullmatch(r"XMT_\d+", name)]
+    switches = [name for name in BIAS if re.fullmatch(r"XWT_\d+", name)]
+    assert len(base) == len(switches) == segments
+    assert sum(BIAS[name]["w"] * BIAS[name]["m"] for name in base) == pytest.approx(BIAS_SIZES["trim_base"] * unit)
+    assert sum(BIAS[name]["w"] * BIAS[name]["m"] for name in switches) == pytest.approx(
+        BIAS_SIZES["trim_base"] * switch)
+    assert all(BIAS[name]["l"] == length for name in base)
+    assert max(BIAS[name]["w"] for name in [*base, *switches, "XMS"]) <= 32.0
+
     assert sum(1 for name in BIAS if name.startswith("XR2_")) == BIAS_SIZES["r2_units"]
     assert sum(1 for name in BIAS if name.startswith("XRS_")) == BIAS_SIZES["rs_units"]

@@ -27,6 +27,9 @@ namespace eval henbit::size_bias {
     }
     # The worst step that sets trim_base, 1 / trim_base at code 0
     variable step_aim 0.036
+    # The widest segment of a trim group. The layout runs a substrate tie between every two rows
+    # of the trim block, so that no part of a 40 um channel lies more than LU.b's 20 um from one.
+    variable segment_max 32.0
     # R2 is chosen among these counts of units
     variable r2_range {10 20}
     # The middle trim code, whose current is the untrimmed one
@@ -182,8 +185,8 @@ proc henbit::size_bias::report {spec sizing ratio table} {
             $mn1_nf [um $ref_wf] [um $mn1_l] [expr {$ref_k * $mn1_nf}] $ref_k [um $mnc_l] $mp_nf [um $ref_wf] [um $mp_l]] \
         [format "  rppd units %s x %s: Rs %d, R2 %d (the least difference between the currents at %g and %g C at tt)" [um $r_w] [um $r_l] \
             $rs_units $r2_units [dict get $spec temp_low] [dict get $spec temp_high]] \
-        [format "  trim: MS %d units, base %d units and 1, 2, 4, 8 switched, a unit %s / %s, each group one device; worst step 1/%d" \
-            $sum_units $trim_base [um $unit_w] [um $unit_l] $trim_base] \
+        [format "  trim: MS %d units, base %d units and 1, 2, 4, 8 switched, a unit %s / %s; MS and the base in %d segments; worst step 1/%d" \
+            $sum_units $trim_base [um $unit_w] [um $unit_l] [segments $sizing] $trim_base] \
         [format "  output: master %d and output %d fingers of %s / %s into the replica, N = %d" $master_nf $out_nf \
             [um $out_wf] [um $out_l] $ratio] \
         "predicted tail current (mA) at each trim code, the schematic with this reference:"]
@@ -366,6 +369,7 @@ proc henbit::size_bias::generator {spec_path} {
 }
 
 proc henbit::size_bias::sizes_text {spec_path sizing} {
+    variable segment_max
     dict with sizing {}
     set lines [list "# Sizes of the bias reference bias_ref, [generator $spec_path]" \
         "# Lengths in um; a count of fingers is that many instances of one width (ng=1 m=N)." \
@@ -385,12 +389,21 @@ proc henbit::size_bias::sizes_text {spec_path sizing} {
         "set mh_nf $mh_nf" "set mb_nf $mb_nf" "set ma_nf $ma_nf" "set mf_wf [um $mf_wf]" "set ct_l [um $ct_l]" \
         "" "# Proportional term: MC at the core's PMOS length, one finger" "set mc_wf [um $mc_wf]" \
         "" "# Sum and trim: MS takes the sum; the master takes trim_base units and 1, 2, 4, 8 switched units." \
-        "# Each group is one device of its units' width, with a switch of the same number of units." \
+        "# Each group is one device of its units' width, with a switch of the same number of units; MS and" \
+        "# the base group are trim_segments such devices each, none wider than [um $segment_max] um." \
         "set unit_w [um $unit_w]" "set unit_l [um $unit_l]" "set sum_units $sum_units" "set trim_base $trim_base" \
+        "set trim_segments [segments $sizing]" \
         "set switch_w [um $switch_w]" "set switch_l [um $switch_l]" "set trim_dummy_w [um $trim_dummy_w]" \
         "" "# Output mirror: the master MM and the output MO into the replica's ibias node" \
         "set out_wf [um $out_wf]" "set out_l [um $out_l]" "set master_nf $master_nf" "set out_nf $out_nf" ""]
     return [join $lines \n]
+}
+
+# Segments of MS and of the base group: the fewest that keep each within segment_max
+proc henbit::size_bias::segments {sizing} {
+    variable segment_max
+    set widest [expr {max([dict get $sizing trim_base], [dict get $sizing sum_units]) * [dict get $sizing unit_w]}]
+    return [expr {int(ceil($widest / $segment_max - 1e-9))}]
 }
 
 proc henbit::size_bias::nmos {name d g s w l count} {
@@ -418,6 +431,7 @@ proc henbit::size_bias::netlist_text {spec_path sizing} {
     dict with sizing {}
     set first [expr {$spec_path eq "" ? "* bias_ref: a candidate of henbit size bias" : "* bias_ref: [generator $spec_path]"}]
     set mn2_nf [expr {$ref_k * $mn1_nf}]
+    set segments [segments $sizing]
     set lines [list $first \
         "* The slice's bias reference (the reference's design record): a beta multiplier on rppd, a" \
         "* complementary term, a linear 4-bit trim and the output mirror into the replica's ibias node." \
@@ -454,9 +468,12 @@ proc henbit::size_bias::netlist_text {spec_path sizing} {
         "* Proportional term" [pmos XMC sum pgate vdd $mc_wf $mp_l 1] "" \
         "* Sum and trim" \
         "* Every group has its switch, the base group's held on, so that all groups see the same drain." \
-        [nmos XMS sum sum vss [expr {$sum_units * $unit_w}] $unit_l 1] \
-        [nmos XMT unit sum vss [expr {$trim_base * $unit_w}] $unit_l 1] \
-        [nmos XWT master vdd unit [expr {$trim_base * $switch_w}] $switch_l 1]
+        "* MS and the base group stand in segments, each of the base group's with its own switch." \
+        [nmos XMS sum sum vss [expr {double($sum_units) * $unit_w / $segments}] $unit_l $segments]
+    for {set k 1} {$k <= $segments} {incr k} {
+        lappend lines [nmos XMT_$k unit_$k sum vss [expr {double($trim_base) * $unit_w / $segments}] $unit_l 1] \
+            [nmos XWT_$k master vdd unit_$k [expr {double($trim_base) * $switch_w / $segments}] $switch_l 1]
+    }
     foreach bit {0 1 2 3} {
         set count [expr {1 << $bit}]
         lappend lines [nmos XMT$bit bit$bit sum vss [expr {$count * $unit_w}] $unit_l 1] \

@@ -65,6 +65,7 @@ The last line of signoff is the verdict:
 | Magic | the layout scripts; extraction under signoff |
 | netgen | LVS under signoff |
 | KLayout | DRC under signoff |
+| Python with the klayout module | layout/fix_gds.py in the layout build, and the latch-up check; `$PYTHON_EXE`, or /opt/eda/bin/python3 where it is not set |
 | tclsh 8.6 with tcllib (cmdline, csv, json) | the sizing tool |
 | `signoff` | judges the build; its last line decides |
 | Python 3.11 | the venv below |
@@ -195,6 +196,7 @@ It reads the replica's ratio N (M1's fingers over the replica's) from build/driv
 spec/bias.tcl sets itarget, the band the trim must reach (itail_tolerance, 5%), the worst trim step (trim_step_max, 9%), the largest untrimmed spread (spread_max, 2 times), the supply and the three temperatures.
 The core, the start-up and the output mirror are the design's own choices, from the reference's design record (doc/bias_ref.md).
 The tool sets the trim's base count for a worst step of 3.6%, the count of rppd units in R2 for equal currents at -40 and 125 C at tt, and the sum's mirror MS for 8 mA at the middle trim code (8) at tt, 27 C.
+It writes MS and the base group as the fewest equal segments no wider than 32 um (trim_segments, four now), each of the base group's with its own switch, so that the layout's substrate ties between the trim block's rows reach every part of their 40 um channels.
 It then sweeps the 16 trim codes on the schematic slice with this reference at the nine corner-temperature points and prints the quiescent current and the step at every code, the code nearest itarget at each point, and the spread at code 8.
 It exits 2 with the reason, after the table and with nothing written, where a step exceeds trim_step_max, where no code reaches itarget within itail_tolerance at some point, or where the spread exceeds spread_max.
 Bad input gets one line and exit status 2 as for `henbit size driver`.
@@ -256,6 +258,17 @@ signoff counts a run that prints no value as no catch of a planted fault, so the
 tests/test_bias_benches.py::test_startup_removed_never_starts stands in: it runs the startup bench on the schematic with the fault's patch and expects both ramps' error lines.
 Where the current never stays within 2% before the run ends, it prints no time for that ramp, runs the other, and fails (review finding DR-6). It also fails where the op at the code found carries less than half of itarget, since a reference stuck at zero in the op would make zero its own settled value.
 
+## The latch-up check
+
+signoff's drc runs the kit's KLayout deck, whose rule LU.b flags an N+ shape only where no substrate tie reaches any part of it.
+A 40 um channel with a tie beside one end passes it, though its other end lies 40 um from the tie.
+layout/latchup.py measures the kit's two latch-up rules part by part instead. Every part of the N+ outside an nwell must lie within 20 um of a substrate tie (LU.b), and every part of the P+ in an nwell within 20 um of an nwell tie in the same well (LU.a).
+By hand: `$PYTHON_EXE layout/latchup.py build/gds/driver_slice.gds`.
+It prints a line for each rule with its count of parts too far from a tie, then each such part's box in um, and exits 1 where there is one.
+A file that cannot be read, a layout without Activ, or more than one top cell without `--cell NAME`: exit status 2 and one line on stderr.
+It reaches out from each tie with a polygon of 64 sides inside the circle of 20 um, so every part it passes lies within 20 um, and a part on a diagonal may be flagged up to 0.025 um early.
+tests/test_latchup.py runs it on the slice that `make test` builds, and on small drawn cases 19.9 and 20.1 um from a tie.
+
 ## The large-signal study
 
 The large-signal study holds candidate stacks under study/large_signal/NAME/, each with its own tanks.
@@ -273,6 +286,7 @@ A candidate's stack.txt lists its RF-path transistors when they are not M1 to M4
 | cells/drv_core.spice, drv_io.spice, replica.spice, sizes.tcl, bias_ref.spice, bias_sizes.tcl | the sizing tool's output, committed; signoff's rebuilt check holds them equal to a fresh run, and tests/test_sizes.py the netlists to the sizes |
 | cells/driver_slice.spice | the top netlist, hand-written; it only connects the subcells |
 | layout/*.tcl | Magic Tcl, one script per cell and the top, reading cells/sizes.tcl and cells/bias_sizes.tcl; `make layout` writes build/gds/driver_slice.gds |
+| layout/latchup.py | the latch-up check |
 | benches/sp.sp | the S-parameter bench; benches/post/sp.py its post script |
 | benches/tanks.spice | the benches' tank inductors, the sizing tool's output, committed |
 | benches/cgd.sp, probe_*.sp | the sizing's probes; `make probes CORNER=tt` runs them and judges nothing |
@@ -296,7 +310,7 @@ What exists now:
 - The bias reference that feeds the replica, with its 4-bit start-up trim and DC-coupled start-up.
   signoff measures the trimmed current, the start-up time, the untrimmed spread, the drift, the
   mismatch and the supply rejection at the nine corner-temperature points on the extracted slice.
-- Its layout, which signoff's drc, lvs and pex pass.
+- Its layout, which signoff's drc, lvs and pex pass, and the latch-up check.
 - The S-parameter bench and the power sweep. signoff measures gain, K, mu and their common-mode
   twins, OP1dB, Cin change, device stress, spectral lines, AM-PM and efficiency on the extracted slice
   at the three corners, and every row of them is met; the sizing notes give the figures.

@@ -98,7 +98,7 @@ The span from code 0 to 15 is 43/28 = 1.54, that is 0.778 to 1.194 of code 8.
 Every transistor is written as `ng=1 m=N`, and every rppd is one 0.5 um by 20 um unit with b=0.
 Each finger becomes its own device in the extraction, and with fingers of 10 um the reference held 364 of the extracted slice's 564 devices, which made every simulation of the slice three to four times slower (section 14).
 We therefore draw each device in as few fingers as its layout allows, 40 um wide in the core and 30 um in the output mirror, with the same total width and length as the first netlist.
-Each trim group is one device whose width is its count of units. The unit is 4/40 um, at the first netlist's W/L of 0.1, because a narrow device carries less current per width. With 1/10 um units as single devices, bit 3's step came out 1.42 times the sum of bits 0 to 2, and at 4/40 um 1.17 times (`henbit size bias` runs of 2026-12-21).
+Each trim group is one device whose width is its count of units, except MS and the base group MT, which stand in four equal segments each (section 12). The unit is 4/40 um, at the first netlist's W/L of 0.1, because a narrow device carries less current per width. With 1/10 um units as single devices, bit 3's step came out 1.42 times the sum of bits 0 to 2, and at 4/40 um 1.17 times (`henbit size bias` runs of 2026-12-21).
 
 | device | size | rule |
 |---|---|---|
@@ -113,9 +113,9 @@ Each trim group is one device whose width is its count of units. The unit is 4/4
 | MF | 1 x 10/1 um | the follower that holds VSG(MA) across R2. Its own VSG does not enter the current |
 | MH | 1 x 40/1 um | passes the 6.3 to 6.8 uA of the complementary stage with 31 to 35 mV of drop (op probe) |
 | MC | 1 x 50/5 um | 5/4 of the core current, with R2 the temperature balance |
-| MS | 26 units, one 104/40 um device | sets full scale, 100 uA at code 8 at tt, 27 C (section 11) |
-| MT, MT0 to MT3 | 28, 1, 2, 4, 8 units, each group one device | worst step 1/28 = 3.6% against the 5% aim, span 1.54 against the 1.17 spread and the mismatch. W/L 0.1 keeps the units out of weak inversion for matching, L = 40 um for their output resistance |
-| WT, WT0 to WT3 | a 4/0.6 um switch per unit, each group one device | each group sees the same drain, the base group's switch held on. L = 0.6 um, where the kit rates the gate ("henbit-bias: architecture", section 1.2.1) |
+| MS | 26 units, four 26/40 um segments | sets full scale, 100 uA at code 8 at tt, 27 C (section 11) |
+| MT, MT0 to MT3 | 28, 1, 2, 4, 8 units, MT in four 28/40 um segments, each bit's group one device | worst step 1/28 = 3.6% against the 5% aim, span 1.54 against the 1.17 spread and the mismatch. W/L 0.1 keeps the units out of weak inversion for matching, L = 40 um for their output resistance |
+| WT, WT0 to WT3 | a 4/0.6 um switch per unit, one for each segment of MT and one for each bit's group | each group sees the same drain, the base group's switch held on. L = 0.6 um, where the kit rates the gate ("henbit-bias: architecture", section 1.2.1) |
 | MM | 2 x 30/1 um | master at a tenth of the output, to keep the reference's own supply near 25 uA |
 | MO | 20 x 30/1 um | headroom first. Its 600 um carry 100 uA, the density of a W/L of 19 at the DAC unit's 3.23 uA ("Design review of the plan", review of the DAC, D-4). L = 1 um |
 | CP, CN | 40 x 40 um cap_cmim, 2.4 pF | keep the gate lines at their rails during a 1 us ramp without the start-up device |
@@ -289,13 +289,15 @@ The copies for the faults were made with `sed '/^XST /d'`, `sed 's/^\(XMO .*\) m
 ## 11. The sizing tool
 
 `henbit size bias -spec spec/bias.tcl -o build/bias` now writes cells/bias_sizes.tcl and cells/bias_ref.spice (committed, held equal to a fresh run by signoff's rebuilt check).
-It keeps the design's choices of section 4 and sets three counts itself: the trim's base for a worst step of 3.6% (28), R2 for equal tail currents at -40 and 125 C at tt, code 8 (15 units), and MS for 8 mA at code 8 at tt, 27 C (26 units, 8.067 mA).
-Its table of 2026-12-21 spans 7.480 to 8.734 mA at code 8 and finds a code within 1.1% of 8 mA at every point. The steps run from 2.16% to 3.48%, every one positive.
+It keeps the design's choices of section 4 and sets three counts itself: the trim's base for a worst step of 3.6% (28), R2 for equal tail currents at -40 and 125 C at tt, code 8 (15 units), and MS for 8 mA at code 8 at tt, 27 C (26 units, 8.090 mA).
+It then splits MS and the base group into the fewest equal segments no wider than 32 um, four each, and writes each segment of MT with its own switch and its own node unit_1 to unit_4.
+Its table of 2026-12-24 spans 7.498 to 8.760 mA at code 8 and finds a code within 1.2% of 8 mA at every point. The steps run from 2.18% to 3.52%, every one positive.
+With MS and MT one device each, the same run gave 8.067 mA at code 8 at tt, 27 C, so the narrower segments carry 0.3% more.
 The netlist also carries the layout's dummies (section 12), so that LVS compares what is drawn.
 
 ## 12. The layout
 
-layout/bias_ref.tcl draws the reference from cells/bias_sizes.tcl above the slice's Cb row, across the slice's whole width, from y = 61.5 to 410.3 um.
+layout/bias_ref.tcl draws the reference from cells/bias_sizes.tcl above the slice's Cb row, across the slice's whole width, from y = 61.5 to 418.5 um.
 driver_slice.tcl reads that file into its own namespace, bias::, apart from the slice's sizes.
 From the bottom: one nwell ring on vdd around all the pmos, one substrate ring on vss around all the nmos, then CP, CN (40 x 40 um each) and the 18 rppd units in a row beside CN.
 
@@ -306,7 +308,7 @@ From the bottom: one nwell ring on vdd around all the pmos, one substrate ring o
 | pmos, then | LP turned along its row (80 um long, 4 fingers), then the start-up stack SU at the left |
 | nmos, core row | MN2 (4 fingers), MN1, MN2 (4 fingers), MB, SD, MN1C, MN2C, ST: MN2's halves either side of MN1 |
 | nmos, then | LN turned along its row, then the trim block |
-| trim block | each group one device with its switch beside it in one diffusion, in rows of two from the bottom: dummy and MT0, MT2 and MT3, MT and MS, MT1 and dummy; the right column the left one's mirror image, the switches facing each other across the master line on the axis. The block is 89 um wide and 170 um high |
+| trim block | each group or segment one device with its switch beside it in one diffusion, in rows of two from the bottom: dummy and MT0, MT2 and MT3, four rows of a segment of MT and one of MS, MT1 and dummy; the right column the left one's mirror image, the switches facing each other across the master line on the axis; a substrate tie along every gap between rows. The block is 89 um wide and 179 um high |
 
 Pins leave each row on Metal2 to a Metal3 track per net in the channel beside it, and a net in more than one channel has one Metal4 column; the first row of a ring takes the ring's net straight down onto the ring, and the last one up.
 LP's and LN's sources and gates go out to their ring's right side, and the trim groups' sources to the substrate ring's sides.
@@ -314,11 +316,14 @@ In the trim block the facing gate pads of the unit devices are joined on Metal2 
 WT's gate goes to vdd's column on Metal3; trim0 to trim3 are the lower gate pads of WT0 to WT3.
 
 The first pmos row has an nwell tie in every gap between its devices, down to the ring: with fingers of 40 to 50 um its middle is otherwise more than LU.a's 20 um from the ring.
+The core's row has a substrate tie in every gap in the same way, for LU.b's 20 um to a substrate tie.
+In the trim block the channels are 40 um long, so no tie at their ends can reach their middles. No device of the block is wider than 32 um, and a substrate tie runs along every gap between its rows, from the ring's sides to 0.6 um off the axis, where the master line passes on Metal1. LN, between the core's row and the block, is reached by the ties of the core's row and by the tie above the block's first row.
+The kit's DRC deck flags only N+ that no tie reaches at all, so layout/latchup.py measures both rules on every part of the active area (the README, section "The latch-up check").
 The drawing needs even counts for MM and MO with MM's drains in the middle, an even count for MN2, and a switch as wide as its unit; a size that breaks one stops the layout build with one line, and so does a row wider than the slice.
 
-`signoff run signoff/driver.toml --only drc,lvs,pex` on 2026-12-21 passes drc, lvs (82 devices and 15 ports) and pex on the whole slice, from cells of the sizes of section 4.
-The slice's bounding box grows from 29,723 to 45,501 um2 (103.9 x 437.9 um in the GDS), most of it the trim block.
-The extracted slice holds 281 devices (97 of them the reference's), 2875 resistors and 984 capacitors, against 564, 5175 and 1153 before; its wiring capacitance is 3131 fF against 2304 fF, 1.07 pF of it from sum to vss: the kit's Magic extraction gives all poly, gates too, 87 aF/um2 to the substrate, and the trim groups' gates on sum are 11,040 um2.
+`signoff run signoff/driver.toml --only drc,lvs,pex` on 2026-12-24 passes drc, lvs (88 devices and 15 ports) and pex on the whole slice, from cells of the sizes of section 4.
+The slice's bounding box is 46,355 um2 (103.9 x 446.2 um in the GDS) against 29,723 um2 without the reference, most of it the trim block.
+The extracted slice holds 290 devices (106 of them the reference's), 3126 resistors and 1038 capacitors, against 564, 5175 and 1153 with fingers of 10 um; its wiring capacitance is 3253 fF against 2304 fF without the reference, 1.17 pF of it from sum to vss: the kit's Magic extraction gives all poly, gates too, 87 aF/um2 to the substrate, and the trim groups' gates on sum are 11,040 um2.
 
 ## 13. The replica's loop settles slowly behind the reference
 
@@ -354,7 +359,7 @@ With fingers of 10 um and 1/10 um trim units, the extracted slice held 564 devic
 Every simulation slowed with it (an sp run 70 to 160 s against about 20 s, two levels of the pwr deck 444 s against 130 s), and signoff stopped every pwr run at its 30 minutes.
 Smaller references with fewer devices of other sizes failed on the schematic (with MN1 at one finger the op at tt, -40 C found a second operating point 13% below the trim search's, and with two fingers the start-up failed at ss_hot, -40 C), so we kept the sizes and drew fewer, wider fingers (section 4).
 
-The present extraction holds 281 devices, 2875 resistors and 984 capacitors (section 12).
+The present extraction holds 290 devices, 3126 resistors and 1038 capacitors (section 12). The timings below were taken on the extraction of commit 46a6732, with 281 devices, 2875 resistors and 984 capacitors.
 Each bench on it at tt, 27 C, one core each with five other runs beside it on 2026-12-21:
 
 | bench | default solver | KLU |
