@@ -267,7 +267,7 @@ By hand: `$PYTHON_EXE layout/latchup.py build/gds/driver_slice.gds`.
 It prints a line for each rule with its count of parts too far from a tie, then each such part's box in um, and exits 1 where there is one.
 A file that cannot be read, a layout without Activ, or more than one top cell without `--cell NAME`: exit status 2 and one line on stderr.
 It reaches out from each tie with a polygon of 64 sides inside the circle of 20 um, so every part it passes lies within 20 um, and a part on a diagonal may be flagged up to 0.025 um early.
-tests/test_latchup.py runs it on the slice that `make test` builds, and on small drawn cases 19.9 and 20.1 um from a tie.
+tests/test_latchup.py runs it on the slice that `make test` builds, on small drawn cases 19.9 and 20.1 um from a tie, and on a copy of the layout with the deliberate test bug tests/cases/trim_ties_removed.patch, which leaves the trim block's ties out.
 
 ## The large-signal study
 
