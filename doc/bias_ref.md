@@ -323,7 +323,7 @@ The drawing needs even counts for MM and MO with MM's drains in the middle, an e
 
 `signoff run signoff/driver.toml --only drc,lvs,pex` on 2026-12-24 passes drc, lvs (88 devices and 15 ports) and pex on the whole slice, from cells of the sizes of section 4.
 The slice's bounding box is 46,355 um2 (103.9 x 446.2 um in the GDS) against 29,723 um2 without the reference, most of it the trim block.
-The extracted slice holds 290 devices (106 of them the reference's), 3126 resistors and 1038 capacitors, against 564, 5175 and 1153 with fingers of 10 um; its wiring capacitance is 3253 fF against 2304 fF without the reference, 1.17 pF of it from sum to vss: the kit's Magic extraction gives all poly, gates too, 87 aF/um2 to the substrate, and the trim groups' gates on sum are 11,040 um2.
+The extracted slice holds 290 devices (106 of them the reference's), 3126 resistors, 1038 capacitors and 3253 fF of wiring capacitance, against 564, 5175, 1153 and 2304 fF with fingers of 10 um. 1.17 pF of the wiring capacitance lies from sum to vss: the kit's Magic extraction gives all poly, gates too, 87 aF/um2 to the substrate, and the trim groups' gates on sum are 11,040 um2.
 
 ## 13. The replica's loop settles slowly behind the reference
 
