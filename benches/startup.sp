@@ -122,10 +122,11 @@ else
   print t_settle_us
 end
 
-* Slow ramp: VDD from 0 V to vdd in ramp_slow. A tenfold tighter reltol carries it through the
-* core's regenerative turn-on, where gear at the default stopped on a too small time step (ss_hot,
-* -40 C, on the schematic).
-option reltol=1e-4
+* Slow ramp: VDD from 0 V to vdd in ramp_slow. A hundredfold tighter reltol carries it through.
+* At the default, gear stopped on a too small time step at the core's regenerative turn-on (ss_hot,
+* -40 C, on the schematic). At 1e-4 it stopped at one of the driver's x2 nodes at some points of
+* some extractions, since Magic numbers the extracted nodes differently from run to run.
+option reltol=1e-5
 alter @Vdd[pwl] = [ 0 0 $&ramp_slow_v $&vddv ]
 tran 20u $&stop_slow 0 20u uic
 if time[length(time) - 1] lt 0.999 * stop_slow

@@ -373,4 +373,7 @@ The pwr deck's two levels took 88 s on the slice of commit d891635 with the same
 trim, psr and startup now run with KLU. The sp bench keeps the default solver: with KLU, the operating point of every sp analysis fell back on ngspice's transient op in signoff's runs, and at tt, -40 C it landed on another current. The pwr deck keeps the default solver and takes at most 32 steps a cycle instead of 64, with its post script reading each peak between time points. A whole pwr run then took 700 to 760 s a corner against 1250 to 1330 s at 64 steps. Its figures moved by at most 0.02 dB of gain and OP1dB, 0.11 degree of AM-PM, 0.9 dB of spectral line and 11 mV of stress peak, low, once the post script took each phasor through a cubic spline of the time points.
 
 On the schematic, the slow ramp stopped with "Timestep too small" on ngate at 6.14 ms, ss_hot, -40 C, where the core turns on regeneratively. A tenfold tighter reltol for that ramp alone carries it through at all nine points, and so do the trapezoidal rule, a smaller time step and a lower shunt; gear with maxord 2 did not.
+On the extracted slice that ramp runs at a reltol of 1e-5, a hundredfold tighter. Magic numbers the extracted nodes differently from one extraction to the next, and the solver's path differs with them.
+At 1e-4, six extractions of the present slice on 2026-12-24 stopped on a too small time step at one of the driver's x2 nodes at 5 of their 54 corner-temperature points, at 2 to 6 ms into the ramp. Six extractions of the slice of commit 84d2da7, without the trim block's ties, stopped at none.
+At 1e-5, eleven distinct extractions of the present slice and the same six of 84d2da7 ran every point through, with the same start-up times and no longer a run.
 The fast ramp keeps gear at the default reltol and a step of at most 50 ns; the time of entry into the band is interpolated between samples.
