@@ -292,7 +292,7 @@ The copies for the faults were made with `sed '/^XST /d'`, `sed 's/^\(XMO .*\) m
 It keeps the design's choices of section 4 and sets three counts itself: the trim's base for a worst step of 3.6% (28), R2 for equal tail currents at -40 and 125 C at tt, code 8 (15 units), and MS for 8 mA at code 8 at tt, 27 C (26 units, 8.090 mA).
 It then splits MS and the base group into the fewest equal segments no wider than 32 um, four each, and writes each segment of MT with its own switch and its own node unit_1 to unit_4.
 Its table of 2026-12-24 spans 7.498 to 8.760 mA at code 8 and finds a code within 1.2% of 8 mA at every point. The steps run from 2.18% to 3.52%, every one positive.
-With MS and MT one device each, the same run gave 8.067 mA at code 8 at tt, 27 C, so the narrower segments carry 0.3% more.
+With MS and MT one device each, `henbit size bias` at commit 84d2da7, run the same day on the same driver sizes, gave 8.067 mA at code 8 at tt, 27 C, so the narrower segments carry 0.3% more.
 The netlist also carries the layout's dummies (section 12), so that LVS compares what is drawn.
 
 ## 12. The layout
